@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, each looking for one kind of failure, and
+every fault below was shown with a worked case. The plan was then changed. The last column names
+the bench or run that covers each case in this project, and says where that run is not built yet.
+
+Findings on the first plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - Four-input folder cells straight on the hold nodes see vd/2 per pair, so their transfer is
+       11 to 16 LSB wide against a 16 LSB spacing. Folder gain at a crossing fell to 0.24 at
+       100 C and the outer thresholds moved 1 to 2 LSB.
+     - high
+     - 28 four-input preamplifiers ahead of folders built from simple pairs. Cell width 4 to 8
+       LSB and front-end gain of at least 1.5 at every corner.
+     - thresholds bench at every corner; the one-folder DC sweep at ss_hot recorded in
+       ``doc/frontend.rst`` before the rest was sized
+   * - 2
+     - Beyond full scale the guard cells keep the fine code cycling, so vd = -0.52 V read code 22
+       with ovr low.
+     - high
+     - Range comparators on preamplifiers 0 and 64 force code 0 or 63 and set ovr. The
+       p-window rule stays as a backup near the ends.
+     - conv bench, levels out to ±0.8 V, every corner
+   * - 3
+     - The T/H went back to track while comparators were still regenerating, so a 49 MHz sample
+       near code 32 read 30.
+     - high
+     - Track resumes only after the comparators have decided and lasts at least 2.5 ns. The model
+       carries a decision time.
+     - conv bench, alternating levels and a 49 MHz burst, every corner
+   * - 4
+     - The encoder draws nothing in d_cosim, while its flip-flops leak about 1 µA at ff_hot.
+     - medium
+     - The routed encoder's transistor netlist goes on vddd in the pd and power benches.
+     - not built: the encoder is not routed yet, so ``signoff/pending`` says that the pd and
+       power figures exclude it
+   * - 5
+     - The mismatch budget left out the folder tails and loads, which alone gave 5 mV of threshold
+       spread. Yield of 28 of 30 was then near 2 %.
+     - high
+     - Every term budgeted and referred to vd through the preamplifier gain.
+     - mc_yield, 30 samples at ss_cold
+   * - 6
+     - Fourteen large drains on each folder output gave a 3.1 ns time constant and 3 LSB of error
+       after a 49 MHz step.
+     - high
+     - Small folder devices behind the preamplifiers, time constants under 1 ns.
+     - conv bench's 49 MHz burst; the agreement row once the model exists
+   * - 7
+     - At ss_cold and 0.9 V input neither device of the T/H gate conducts.
+     - high
+     - Input common mode raised to 1.2 V and the switch sized to conduct over the whole range.
+     - track_hold bench at ss_cold (bandwidth and lag spread); conv at every corner
+   * - 8
+     - The agreement bench at 0.05 LSB steps needs 1,280 whole-converter conversions, 26 to 43
+       CPU minutes.
+     - medium
+     - 1/8 LSB steps in parallel segments, planned from a timed 20-clock run.
+     - the 20-clock timing in ``doc/cpu_time.rst``; the agreement bench is not built yet
+   * - 9
+     - A start-up circuit that senses vbn stays on in power-down and drives the mirror into the pd
+       switch, hundreds of µA at ff_hot.
+     - medium
+     - pd disables the start-up circuit and ties the bias nets to the rails.
+     - pd bench at ff_hot; startup bench after pd release at every corner
+   * - 10
+     - With the LSB taken as (T63 - T1)/62, a reversed threshold table negates every width and
+       the LSB together, so it passes.
+     - medium
+     - Thresholds are read in table order. One that does not exceed its predecessor is a missing
+       code, and a falling table is measured against the nominal LSB.
+     - the reversed-table fault and the measurement's own tests
+   * - 11
+     - Guard cells left the end thresholds 0.35 to 1.1 LSB off at 100 C with the wide cells.
+     - medium
+     - With preamplifiers the cell is 4 to 8 LSB wide and seven cells suffice.
+     - thresholds bench at ss_hot and ff_hot
+
+Findings on the revised plan
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 12
+     - A fixed delay back to track spans a ratio of 2.7 over the corners, so sized for ff_hot it
+       ran past the next clock edge at ss_hot.
+     - high
+     - Track starts when all 21 comparators report done, with a timeout that still leaves 2.5 ns
+       of track at ss_hot.
+     - conv's near-threshold sample followed by a full-scale step at every corner, and its
+       printed track width
+   * - 13
+     - A sample held while a 49 MHz tone slews keeps 1.7 LSB after three 1 ns poles, and direct
+       and interpolated paths differ by a pole, so dynamic DNL reaches 0.6 LSB every four codes.
+     - medium
+     - 0.6 ns per stage, equal loads on all 28 preamplifiers, equal pole counts, and per-path
+       settling in the model.
+     - not built: ``make dynamic`` and the SNDR row need the model
+   * - 14
+     - A 90 Ω T/H switch and its dummies put about 3 pF on the clock, and a wide final driver
+       leaks 0.5 to 0.75 µA at ff_hot.
+     - low
+     - T/H and drivers sized first, phases parked with the large PMOS on, long final drivers.
+     - power bench at tt and pd bench at ff_hot

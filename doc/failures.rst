@@ -1,0 +1,70 @@
+Design failures
+===============
+
+Each failure met while building the converter, with its cause and the fix that was made.
+
+Comparator
+----------
+
+Hysteresis of more than 2 mV
+   A NAND latch wired straight onto the StrongARM outputs loaded them differently with the
+   stored state, so a ±2 mV decision repeated the previous one. The latch is now driven through
+   inverters, and it is a NOR latch on the inverted outputs.
+
+Offset σ of 5.3 mV
+   Most of it came from minimum-length cross-coupled devices, because the integration gain is
+   low. They were lengthened to 0.5 µm and the input pair became 16/0.5, which gave 3.4 mV.
+
+Noise of 0.62 mV rms
+   A 6/0.4 input pair with a short integration time. The wider pair brought the estimate to
+   0.31 to 0.43 mV.
+
+Leakage of 0.52 µA per comparator in reset at ff_hot
+   Minimum-length PMOS devices in the logic leak about 75 nA/µm at fast, 100 C, which would have
+   put 11 µA on the power-down current. They are now 0.2 to 0.3 µm long, about 1 nA a comparator.
+   The slower decision that followed was mostly recovered with wider done-gate PMOS devices.
+
+Offset search of 210 s
+   Two 10 ns clocks in every search step. Each step now takes one decision from the reset
+   operating point, about 18 s for sixteen comparators.
+
+Encoder cosimulation
+--------------------
+
+Shared library under the wrong name
+   vlnggen names its library after the first source ending in ``.v``, and an option placed after
+   the script name broke its argument parsing. The build links the wrapper under a ``.v`` name
+   and calls ``ngspice --``.
+
+Track-and-hold, clocks and bias
+-------------------------------
+
+Bias mirror starved
+   A pfet_01v8 of W=8 L=1 gives only 11 µA at 1.2 V of gate drive at tt, so vbp sat at 0.19 V.
+   The mirror now uses low-Vt PMOS devices of W=16 L=1.
+
+T/H lag spread of 25.4 ps at ss_cold
+   A 200 fF hold capacitor behind the switch gave 1.03 GHz and too much lag spread over the input
+   range. A 100 fF MIM gives 1.22 GHz and 20.7 ps.
+
+Pedestal read as zero
+   The bench put the differential offset in the DC value of its sources, which a transient
+   ignores. It now sits in the offset of the sine.
+
+Clock generator drew 23 µA in power-down
+   The bench kept pulsing the done inputs while pd was high. Done sources now stay low in
+   power-down, as comparators in reset do.
+
+Hold edge 537 ps after clk
+   The hold gate pulled up through two stacked 0.25 µm PMOS devices and came after the latch
+   reset. Forcing ``go`` high in power-down made it a two-input NAND with one PMOS on the clock,
+   289 ps after clk.
+
+Clock generator leakage
+   A 0.15 µm PMOS leaks about 96 nA/µm at ff_hot. Every PMOS in the clock generator is 0.25 µm
+   long, which gives 55 nA in power-down.
+
+Broken start-up copy still passed
+   A scratch copy of the bias with its start-up disabled kept the name ``bias``, and the
+   sign-off command simulated the project's own cell in its place. A copy under test must carry
+   a name of its own.

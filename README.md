@@ -1,0 +1,56 @@
+# niata-fold
+
+niata-fold is a 6-bit, 100 MS/s folding and interpolating ADC hard macro in SKY130 for an on-die
+supply-droop monitor. It converts a divided core-rail sample every 10 ns, sleeps on the pin `pd`
+between monitoring bursts and must wake within 200 ns. The analog blocks are hand-written SPICE
+on the kit's transistors and passives, and the encoder is synthesisable SystemVerilog that runs
+inside the whole-circuit transients through ngspice's d_cosim and Verilator.
+
+```
+ vinp ┐ track_hold x2        28 preamps        4 folders        ring x4      16 fine StrongARM ┐
+ vinn ┴─[TG+MIM]─ vhp/vhn ──(vd − threshold)──(7 pairs each)──(32 res)─────────────────────────┤ encoder ─ dout[5:0]
+ refp ┐                        │ P0 P16 P32 P48 P64 ─────────────────── 3 coarse + 2 range ─────┤  (SV)  ─ ovr
+ refn ┴─ ladder 64 × 12.5 mV ──┘ taps 2 to 62                                                   │
+ clk, pd ─ clock_gen (pd gate, T/H and comparator phases)   bias (beta multiplier, start-up, pd) ┘
+```
+
+A differential track-and-hold samples vd = vinp − vinn on the rising clock edge. Each of 28
+four-input preamplifiers compares vd with one threshold taken from a 64-unit reference ladder,
+four folders of seven pairs fold those outputs four times over full scale, and a ring of 32
+resistors interpolates the four folder outputs into sixteen fine signals. Sixteen fine StrongARM
+comparators resolve a cyclic thermometer code, three coarse ones give the fold, and two range
+comparators flag inputs beyond full scale. The code appears on `dout` two clocks after the sample.
+
+## Results
+
+Every figure below comes from the schematic (no block is drawn yet) and names the run that made
+it. Rows not met yet and parts not built yet are listed in `signoff/pending`.
+
+RESULTS_TABLE
+
+## Use
+
+    make typ     # the whole converter on transistors at typical, a 128-sample ramp
+    make test    # measurement tests and the whole sign-off, as CI runs it
+
+Other targets: `make conv`, `make thresholds`, `make wake`, `make pd`, `make power`,
+`make startup` (one bench at typical) and `make mc` (30 mismatch samples of the threshold bench at
+1.62 V, slow, 0 C, printing each sample's thresholds).
+
+The project needs the tools of this machine image: ngspice 45 with d_cosim, Verilator, Icarus
+Verilog, Tcl 8.6 and the SKY130 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off
+command installed on the machine, which runs every bench at the typical, slow and fast corners and
+holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| spice/ | one subcircuit a file, with `core.spice` and `niata_fold.spice` as the levels above |
+| rtl/ | the encoder and its cosimulation wrapper |
+| bench/ | ngspice decks, one a bench, and the shared fixture |
+| scripts/ | measurements in Tcl, the cosimulation build |
+| signoff/ | the sign-off configuration, its locked limits and the pending list |
+| tests/ | tests of the measurements, encoder testbenches, planted faults, test cases |
+| doc/ | design review, design failures, CPU times and block notes |
