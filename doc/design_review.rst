@@ -121,3 +121,59 @@ Findings on the revised plan
      - low
      - T/H and drivers sized first, phases parked with the large PMOS on, long final drivers.
      - power bench at tt and pd bench at ff_hot
+
+Cases from a second review of the plan
+--------------------------------------
+
+These cases were found by reading the plan, and each was then run or checked on the design as
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 15
+     - The plan gave no input common-mode range. A divided rail on vinp with vinn held at 1.2 V
+       puts one preamplifier pair at +100 mV and the other at −100 mV at threshold 48, so the
+       cell steers and its gain at the crossing falls.
+     - high
+     - The input common mode is specified as 1.15 V to 1.25 V, so a divided rail needs a
+       differential driver. The preamplifier pairs are W=8 L=0.5 on 20 µA, sized to keep their
+       gain with ±50 mV on each pair.
+     - rows dnl_common_mode and missing_codes_common_mode, the threshold bench at 1.15 V and
+       1.25 V at every corner; the conversion bench at the limits is not run yet
+   * - 16
+     - The encoder draws nothing in d_cosim, so the pd row can pass while the analog blocks
+       alone use the encoder's share of the 5 µA.
+     - medium
+     - The routed encoder's transistor netlist goes on vddd in the pd bench, with its inputs in
+       their sleep state.
+     - not built: the encoder is not routed yet; ``signoff/pending`` says that the pd and power
+       figures exclude it
+
+Findings while building
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 17
+     - The encoder takes the fold position from the count of set fine bits, with fine[0]
+       choosing the half. A bubble on fine[0] deep inside its run turns code 40 into 55, so
+       "a single bubble costs at most one code" holds only for fine[1] to fine[15] and for
+       fine[0] next to its own thresholds.
+     - medium
+     - none yet; a decoder that finds the 0-to-1 boundary of the cyclic code would remove it
+     - the encoder testbench checks bubbles on fine[1] to fine[15] at every code and on fine[0]
+       near its thresholds

@@ -68,3 +68,67 @@ Broken start-up copy still passed
    A scratch copy of the bias with its start-up disabled kept the name ``bias``, and the
    sign-off command simulated the project's own cell in its place. A copy under test must carry
    a name of its own.
+
+T/H bandwidth 0.93 GHz at ss_cold
+   The preamplifier input devices grew from W=4 to W=8 for tail headroom, which doubled the
+   gates on each hold node. The switch and its dummies were widened by 1.6 times (PMOS W=160,
+   NMOS W=32), giving 1.04 GHz and a lag spread of 21.5 ps at ss_cold.
+
+Front end
+---------
+
+Cells too wide
+   With W=2 L=0.5 folder pairs and a preamplifier gain of 1.3, cells were about 14 LSB wide and
+   the folder swung only ±58 mV. W=4 L=0.5 folder pairs and more preamplifier gain fixed it.
+
+Folder output common mode of 0.99 V at ss_hot
+   A folder pair whose gate sat at vdda was near triode. A resistor shared by both preamplifier
+   loads now holds a steered output 0.1 V below vdda.
+
+Preamplifier pole at 0.85 ns
+   The comparator input on every preamplifier output slowed it. Two current units per pair and
+   lower loads brought it to 0.65 ns at tt, for twice the preamplifier power.
+
+Preamplifier tails at 0.21 to 0.24 V at ss_cold
+   After the current was doubled, W=4 input devices needed too much gate drive. W=8 L=0.5 gives
+   0.27 V.
+
+Ring loading halved the folder gain
+   Ring segments of 2 kΩ gave a fine-signal slope of 1.30 at tt. 5 kΩ segments fixed it at a
+   cost of about 0.1 ns.
+
+Preamplifier load mismatch of 2.9 mV
+   res_high_po_0p35 loads were too small in area. res_high_po_0p69 gives about 1.2 mV.
+
+Ladder switch dropped 19 mV
+   A 20 µm PMOS at refp shrank the LSB to 12.06 mV. It is now 40 µm.
+
+Crossing count broke at ff_hot
+   Fine signal 11 crossed zero once more near k = −5 inside the sweep, which shifted every later
+   crossing. Each threshold is now searched from 8 LSB below its nominal value.
+
+Benches
+-------
+
+DC sweep twelve times slower than a ramp
+   Under ngspice's HSPICE compatibility mode a DC sweep restarts every point with gmin stepping.
+   The threshold bench ramps vd slowly in a transient instead, with a lag of about 0.1 mV on
+   every path alike.
+
+Whole-converter transient over an hour
+   With the default abstol of 1 pA, Newton needed ten or more iterations a timepoint. abstol is
+   now 100 pA, the whole-converter decks bypass unchanged devices, and the 128-sample ramp runs
+   in four parallel segments.
+
+Conversion bench timed out
+   Run beside the other benches on eight cores, the conversion bench passed the sign-off
+   command's 30-minute limit. The whole-converter benches now have 90 minutes.
+
+Offset search of 175 s in the threshold bench
+   Each step changed the inputs with ``alterparam`` and ``reset``, which parses the kit's models
+   again, and started from a new operating point. The inputs are now altered at stops between
+   decisions of one transient, 70 s for the whole bench.
+
+Threshold ramp slowed by the search clock
+   The offset comparators' clock kept pulsing through the 9 µs ramp and forced a timepoint at
+   every edge. It is moved past the end of the ramp once the search is done.

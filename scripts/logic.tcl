@@ -6,7 +6,7 @@ file mkdir $work
 proc bench {name figure} {
     global root work
     set binary [file join $work $name.vvp]
-    exec -ignorestderr iverilog -g2012 -o $binary [file join $root tests $name.sv] [file join $root rtl encoder.sv]
+    exec iverilog -g2012 -o $binary [file join $root tests $name.sv] [file join $root rtl encoder.sv] 2> [file join $work $name.iverilog.log]
     set output [exec vvp -n $binary]
     set channel [open [file join $work $name.log] w]
     puts $channel $output

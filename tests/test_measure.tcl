@@ -145,3 +145,46 @@ check "release after the first code is not a negative wake" {
     near [dict get $result t_wake] 100e-9 1e-15
 } "ok"
 check "too few codes fail" {adc::wake_time [wake_rows {40 40 40}] 1.8 0} "error: *too few*"
+
+# the command-line measurement on files in a run folder
+set measure [file join $here .. scripts measure.tcl]
+proc run_folder {files} {
+    set folder [file join [pwd] build test_measure [incr ::folders]]
+    file delete -force $folder
+    file mkdir $folder
+    foreach {source target} $files {
+        file copy $source [file join $folder $target]
+    }
+    return $folder
+}
+set folders 0
+check "typ figure from a run folder" {
+    set env(SIGNOFF_DIR) [run_folder [list $cases/samples_good.txt samples.txt]]
+    lindex [split [exec tclsh $measure typ] \n] end
+} "missing_codes = 60"
+check "conv figure from a run folder" {
+    set env(SIGNOFF_DIR) [run_folder [list $cases/samples_good.txt samples.txt]]
+    exec tclsh $measure conv
+} "code_errors = 0"
+check "garbled run file stops the measurement" {
+    set env(SIGNOFF_DIR) [run_folder [list $cases/samples_garbled.txt samples.txt]]
+    exec tclsh $measure typ
+} "error: *samples.txt:7: '0.01X0' is not a number*"
+check "missing run file stops the measurement" {
+    set env(SIGNOFF_DIR) [run_folder {}]
+    exec tclsh $measure conv
+} "error: *samples.txt: no such file*"
+check "thresholds with a missing offset file stop" {
+    set env(SIGNOFF_DIR) [run_folder [list $cases/offsets_zero.txt offsets.txt]]
+    exec tclsh $measure thresholds
+} "error: *crossings.txt: no such file*"
+check "truncated offsets stop the threshold measurement" {
+    set env(SIGNOFF_DIR) [run_folder [list $cases/crossings_ideal.txt crossings.txt $cases/offsets_truncated.txt offsets.txt]]
+    exec tclsh $measure thresholds
+} "error: *offsets.txt: truncated*"
+check "ideal crossings give zero DNL" {
+    set env(SIGNOFF_DIR) [run_folder [list $cases/crossings_ideal.txt crossings.txt $cases/offsets_zero.txt offsets.txt]]
+    set output [exec tclsh $measure thresholds]
+    list [regexp -line {^missing_codes = 0$} $output] [regexp -line {^dnl_lsb = 0.0000$} $output]
+} "1 1"
+unset env(SIGNOFF_DIR)
