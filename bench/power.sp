@@ -13,7 +13,7 @@ vvd vd_src 0 sin(0 0.39 49.21875meg)
 vpd pd 0 0
 
 .control
-save vsupa#branch vsupd#branch vrefp#branch vrefn#branch refp refn
+save vsupa#branch vsupd#branch vrefp#branch vrefn#branch refp refn vdda
 tran 100p 255n
 let p_refp = -v(refp) * vrefp#branch
 let p_refn = -v(refn) * vrefn#branch
