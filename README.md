@@ -23,10 +23,40 @@ comparators flag inputs beyond full scale. The code appears on `dout` two clocks
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and names the run that made
-it. Rows not met yet and parts not built yet are listed in `signoff/pending`.
+Every figure below comes from the schematic, because no block is drawn yet. Each was made by
+`signoff run signoff/niata-fold.toml` as CI runs it (`make test`), and the worst value over the
+row's corners is given. Rows not met yet and parts not built yet are listed in
+`signoff/pending`, which CI prints.
 
 RESULTS_TABLE
+
+The sign-off verdict is `SIGNOFF OPEN`: everything that fails is listed in `signoff/pending`. The
+rows that need the behavioural model (SNDR, agreement, the encoder bench around the model) and
+the encoder's OpenROAD flow are not built, and the DNL, INL and missing-code rows are judged on
+the schematic because the folding core is not drawn yet. The power-down and power figures leave
+out the encoder, which runs as cosimulated logic and draws nothing from vddd.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| vinp, vinn | analog in | differential input, vd = vinp − vinn from −0.4 V to +0.4 V, common mode 1.15 V to 1.25 V |
+| refp, refn | analog in | reference, 1.6 V and 0.8 V, about 95 µA through the ladder |
+| clk | in | 100 MHz sample clock, sampled on the rising edge |
+| pd | in | power-down, high asleep |
+| dout[5:0] | out | code, two clocks after the sample, 0 while asleep |
+| ovr | out | vd beyond full scale, code clamped to 0 or 63 |
+| vdda, vssa | supply | analog supply, 1.62 V to 1.98 V |
+| vddd, vssd | supply | encoder supply |
+
+A single-ended divided rail needs a differential driver, because the preamplifiers keep their
+gain only within the common-mode range above.
+
+## Wake-up
+
+pd is released asynchronously. The bias settles within 80 ns at every corner, the encoder masks
+the first three captures, and the host discards 20 clocks after pd falls. Until then `dout` may
+show codes far from the input (a code of 63 with ovr was seen at ss_cold).
 
 ## Use
 
