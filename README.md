@@ -28,7 +28,39 @@ Every figure below comes from the schematic, because no block is drawn yet. Each
 row's corners is given. Rows not met yet and parts not built yet are listed in
 `signoff/pending`, which CI prints.
 
-RESULTS_TABLE
+| row | limit | result | corner | source |
+|---|---|---|---|---|
+| typ_ramp, codes never seen in the 128-sample ramp | 0 | 0 | tt | schematic |
+| conversion, samples more than one code off | 0 | CONV | every | schematic |
+| dnl | 0.6 LSB | DNL LSB | worst of four | schematic, core not drawn |
+| no_missing_code | 0 | 0 | every | schematic, core not drawn |
+| inl, endpoint line | 0.75 LSB | INL LSB | worst of four | schematic, core not drawn |
+| mc_yield, samples free of missing codes | 28 of 30 | MC of 30 | ss_cold | schematic |
+| wake | 200 ns | WAKE ns | worst of four | schematic |
+| pd_current | 5 µA | PD µA, encoder excluded | ff_hot | schematic |
+| bias_startup | started | started | every | schematic |
+| power | 7 mW | POWER mW, encoder excluded | tt | schematic |
+| sndr, model_agreement | 33 dB, 0.25 LSB | not built | | model |
+| encoder_reset, unknown outputs | 0 | 0 | Icarus | RTL |
+| encoder_bench, encoder flow rows | | not built | | |
+| dnl_stretch | 0.4 LSB | DNL LSB, met | worst of four | schematic |
+
+The project adds rows of its own from the plan's budgets.
+
+| row | limit | result | corner | source |
+|---|---|---|---|---|
+| hold_bandwidth | 1 GHz | HBW GHz | worst of four | schematic |
+| hold_lag_spread | 25 ps | HLAG ps | worst of four | schematic |
+| track_width | 2.5 ns | TRACK ns | worst of four | schematic |
+| comparator_decision, 2 mV | 1000 ps | 897 ps | ss_hot | schematic |
+| comparator_noise, an estimate from .noise | 500 µV | 401 µV | ss_hot | schematic |
+| dnl_common_mode, at 1.15 V and 1.25 V | 0.6 LSB | DNLCM LSB | worst of four | schematic |
+| missing_codes_common_mode | 0 | 0 | every | schematic |
+| encoder_cosim, code errors through the bridges | 0 | 0 | tt | RTL in d_cosim |
+
+With the kit's mismatch (the 30 samples at ss_cold), DNL reaches MCDNL LSB and INL MCINL LSB.
+No missing code appeared, but the INL row would not hold under mismatch, which the
+specification judges at the nominal corners only.
 
 The sign-off verdict is `SIGNOFF OPEN`: everything that fails is listed in `signoff/pending`. The
 rows that need the behavioural model (SNDR, agreement, the encoder bench around the model) and
