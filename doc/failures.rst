@@ -132,3 +132,14 @@ Offset search of 175 s in the threshold bench
 Threshold ramp slowed by the search clock
    The offset comparators' clock kept pulsing through the 9 µs ramp and forced a timepoint at
    every edge. It is moved past the end of the ramp once the search is done.
+
+Conversion
+----------
+
+Two codes off on the 49 MHz tone
+   At tt, samples 39 and 40 of the conversion bench read 2 codes from the input at the end of
+   the track phase, where the tone is at its steepest (about 7 LSB/ns). The T/H lags its input
+   by about 110 ps, one LSB at that slope, and the reference path shortens the LSB to 12.2 mV,
+   which adds 0.5 LSB at that level. Not fixed yet: a wider ladder switch would take out most of
+   the gain error, and more T/H bandwidth or a sampling instant that includes the lag would take
+   out the rest. Every DC and out-of-range level converts within one code.
