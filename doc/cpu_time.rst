@@ -51,4 +51,11 @@ again and every step needed a new operating point with gmin stepping.
 Sign-off run
 ------------
 
-CI_TIMES
+The first whole sign-off run on eight cores took 54 minutes of wall time and 244 minutes of CPU,
+of which the specification's benches took 53 minutes. The conversion bench, 48 clocks at each
+of the four corners, passed the command's 30-minute limit there, and run alone at tt it took
+35 minutes of CPU. The four typ segments took about 27 minutes of CPU each, the wake-up bench
+13 to 23 minutes at each corner, and the 30 mismatch samples of the threshold bench about a
+minute each. The sign-off run is therefore about twice the 30 minutes that CI aims at, and the
+whole-converter benches are where time must be found, for example by running the conversion
+bench in parallel segments as the ramp is.

@@ -31,34 +31,34 @@ row's corners is given. Rows not met yet and parts not built yet are listed in
 | row | limit | result | corner | source |
 |---|---|---|---|---|
 | typ_ramp, codes never seen in the 128-sample ramp | 0 | 0 | tt | schematic |
-| conversion, samples more than one code off | 0 | CONV | every | schematic |
-| dnl | 0.6 LSB | DNL LSB | worst of four | schematic, core not drawn |
+| conversion, samples more than one code off | 0 | 2 of 42, missed | every | schematic |
+| dnl | 0.6 LSB | 0.085 LSB | worst of four | schematic, core not drawn |
 | no_missing_code | 0 | 0 | every | schematic, core not drawn |
-| inl, endpoint line | 0.75 LSB | INL LSB | worst of four | schematic, core not drawn |
-| mc_yield, samples free of missing codes | 28 of 30 | MC of 30 | ss_cold | schematic |
-| wake | 200 ns | WAKE ns | worst of four | schematic |
-| pd_current | 5 µA | PD µA, encoder excluded | ff_hot | schematic |
+| inl, endpoint line | 0.75 LSB | 0.151 LSB | worst of four | schematic, core not drawn |
+| mc_yield, samples free of missing codes | 28 of 30 | 30 of 30 | ss_cold | schematic |
+| wake | 200 ns | 53 ns | worst of four | schematic |
+| pd_current | 5 µA | 0.070 µA, encoder excluded | ff_hot | schematic |
 | bias_startup | started | started | every | schematic |
-| power | 7 mW | POWER mW, encoder excluded | tt | schematic |
+| power | 7 mW | 4.9 mW, encoder excluded | tt | schematic |
 | sndr, model_agreement | 33 dB, 0.25 LSB | not built | | model |
 | encoder_reset, unknown outputs | 0 | 0 | Icarus | RTL |
 | encoder_bench, encoder flow rows | | not built | | |
-| dnl_stretch | 0.4 LSB | DNL LSB, met | worst of four | schematic |
+| dnl_stretch | 0.4 LSB | 0.085 LSB, met | worst of four | schematic |
 
-The project adds rows of its own from the plan's budgets.
+The project adds rows of its own from the block budgets and the design review.
 
 | row | limit | result | corner | source |
 |---|---|---|---|---|
-| hold_bandwidth | 1 GHz | HBW GHz | worst of four | schematic |
-| hold_lag_spread | 25 ps | HLAG ps | worst of four | schematic |
-| track_width | 2.5 ns | TRACK ns | worst of four | schematic |
+| hold_bandwidth | 1 GHz | 1.04 GHz | worst of four | schematic |
+| hold_lag_spread | 25 ps | 21.5 ps | worst of four | schematic |
+| track_width | 2.5 ns | 3.50 ns (tt) | worst of four | schematic |
 | comparator_decision, 2 mV | 1000 ps | 897 ps | ss_hot | schematic |
 | comparator_noise, an estimate from .noise | 500 µV | 401 µV | ss_hot | schematic |
-| dnl_common_mode, at 1.15 V and 1.25 V | 0.6 LSB | DNLCM LSB | worst of four | schematic |
+| dnl_common_mode, at 1.15 V and 1.25 V | 0.6 LSB | 0.067 LSB | worst of four | schematic |
 | missing_codes_common_mode | 0 | 0 | every | schematic |
 | encoder_cosim, code errors through the bridges | 0 | 0 | tt | RTL in d_cosim |
 
-With the kit's mismatch (the 30 samples at ss_cold), DNL reaches MCDNL LSB and INL MCINL LSB.
+With the kit's mismatch (the 30 samples at ss_cold), DNL reaches 0.87 LSB and INL 1.69 LSB.
 No missing code appeared, but the INL row would not hold under mismatch, which the
 specification judges at the nominal corners only.
 
