@@ -115,7 +115,8 @@ not see.
 Open points
 -----------
 
-Settling, from an AC run of each path at its own crossing, is 0.65 ns for the preamplifier and
+Settling, from an AC run of each path at its own crossing (a development deck that is not kept in
+the project), is 0.65 ns for the preamplifier and
 1.15 to 1.20 ns for the whole path at tt, and 0.79 ns and 1.42 to 1.48 ns at ss_hot. The 0.6 ns
 per stage budget is met only by the preamplifier at ff_hot. About 15 fF of comparator input
 on every preamplifier output and ring node is the cause, so a smaller comparator input pair or
