@@ -9,7 +9,7 @@ proc runs {folder} {
     foreach path [glob -nocomplain -directory $folder *] {
         if {[file isdirectory $path]} {
             lappend found {*}[runs $path]
-        } elseif {[file tail $path] eq "post.log"} {
+        } elseif {[file tail $path] eq "post.log" && [string match *sample* [file tail [file dirname $path]]]} {
             lappend found $path
         }
     }
