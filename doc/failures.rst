@@ -71,8 +71,12 @@ Broken start-up copy still passed
 
 T/H bandwidth 0.93 GHz at ss_cold
    The preamplifier input devices grew from W=4 to W=8 for tail headroom, which doubled the
-   gates on each hold node. The switch and its dummies were widened by 1.6 times (PMOS W=160,
-   NMOS W=32), giving 1.04 GHz and a lag spread of 21.5 ps at ss_cold.
+   gates on each hold node. Widening the switch and its dummies by 1.6 times (PMOS W=160,
+   NMOS W=32) gave 1.04 GHz and a lag spread of 21.5 ps at ss_cold, but with it the 128-sample
+   ramp at tt never showed code 11 (codes 10, 10, 10, 12), where it had shown every code with
+   the smaller switch. The larger switch injects more charge, and its pedestal of 9 to 15 mV
+   grows with the input. The smaller switch stays, and the bandwidth and lag-spread rows stand
+   open until the switch, its dummies and the hold capacitor are sized together.
 
 Front end
 ---------
