@@ -23,15 +23,15 @@ comparators flag inputs beyond full scale. The code appears on `dout` two clocks
 
 ## Results
 
-Every figure below comes from the schematic, because no block is drawn yet. Each was made by
-`signoff run signoff/niata-fold.toml` as CI runs it (`make test`), and the worst value over the
-row's corners is given. Rows not met yet and parts not built yet are listed in
-`signoff/pending`, which CI prints.
+Every figure below comes from the schematic, because no block is drawn yet. Unless a line says
+otherwise, each was made by the first whole sign-off run of this design (`signoff run
+signoff/niata-fold.toml`, as `make test` runs it), and the worst value over the row's corners is
+given. Rows not met yet and parts not built yet are listed in `signoff/pending`, which CI prints.
 
 | row | limit | result | corner | source |
 |---|---|---|---|---|
 | typ_ramp, codes never seen in the 128-sample ramp | 0 | 0 | tt | schematic |
-| conversion, samples more than one code off | 0 | 2 of 42, missed | every | schematic |
+| conversion, samples more than one code off | 0 | not measured: the run passed the bench's time limit | every | schematic |
 | dnl | 0.6 LSB | 0.085 LSB | worst of four | schematic, core not drawn |
 | no_missing_code | 0 | 0 | every | schematic, core not drawn |
 | inl, endpoint line | 0.75 LSB | 0.151 LSB | worst of four | schematic, core not drawn |
@@ -39,7 +39,7 @@ row's corners is given. Rows not met yet and parts not built yet are listed in
 | wake | 200 ns | 53 ns | worst of four | schematic |
 | pd_current | 5 µA | 0.070 µA, encoder excluded | ff_hot | schematic |
 | bias_startup | started | started | every | schematic |
-| power | 7 mW | 4.9 mW, encoder excluded | tt | schematic |
+| power | 7 mW | 4.9 mW, encoder excluded, from the supply and reference currents of that run | tt | schematic |
 | sndr, model_agreement | 33 dB, 0.25 LSB | not built | | model |
 | encoder_reset, unknown outputs | 0 | 0 | Icarus | RTL |
 | encoder_bench, encoder flow rows | | not built | | |
@@ -49,20 +49,27 @@ The project adds rows of its own from the block budgets and the design review.
 
 | row | limit | result | corner | source |
 |---|---|---|---|---|
-| hold_bandwidth | 1 GHz | 1.04 GHz | worst of four | schematic |
-| hold_lag_spread | 25 ps | 21.5 ps | worst of four | schematic |
-| track_width | 2.5 ns | 3.50 ns (tt) | worst of four | schematic |
+| hold_bandwidth | 1 GHz | 0.934 GHz, missed | ss_cold | schematic |
+| hold_lag_spread | 25 ps | 28.8 ps, missed | ss_cold | schematic |
+| track_width | 2.5 ns | not measured, it comes from the conversion run | every | schematic |
 | comparator_decision, 2 mV | 1000 ps | 897 ps | ss_hot | schematic |
 | comparator_noise, an estimate from .noise | 500 µV | 401 µV | ss_hot | schematic |
-| dnl_common_mode, at 1.15 V and 1.25 V | 0.6 LSB | 0.067 LSB | worst of four | schematic |
-| missing_codes_common_mode | 0 | 0 | every | schematic |
+| dnl_common_mode, at 1.15 V and 1.25 V | 0.6 LSB | 0.067 LSB (`signoff sim`, ss_cold only) | ss_cold | schematic |
+| missing_codes_common_mode | 0 | 0 (`signoff sim`, ss_cold only) | ss_cold | schematic |
 | encoder_cosim, code errors through the bridges | 0 | 0 | tt | RTL in d_cosim |
 
 With the kit's mismatch (the 30 samples at ss_cold), DNL reaches 0.87 LSB and INL 1.69 LSB.
 No missing code appeared, but the INL row would not hold under mismatch, which the
 specification judges at the nominal corners only.
 
-The sign-off verdict is `SIGNOFF OPEN`: everything that fails is listed in `signoff/pending`. The
+A wider T/H switch met both T/H rows (1.04 GHz and 21.5 ps at ss_cold) and gave track phases of
+at least 2.84 ns, but the ramp then skipped code 11 and the conversion bench read 2 of 42 samples
+at tt, and 6 at ss_hot, 2 codes off on the 49 MHz tone. That switch was set aside, as
+`doc/failures.rst` records. The conversion and track-width rows have not yet finished a run with
+the present switch.
+
+The sign-off verdict is `SIGNOFF OPEN` when everything that fails is listed in
+`signoff/pending`. The
 rows that need the behavioural model (SNDR, agreement, the encoder bench around the model) and
 the encoder's OpenROAD flow are not built, and the DNL, INL and missing-code rows are judged on
 the schematic because the folding core is not drawn yet. The power-down and power figures leave
