@@ -39,7 +39,7 @@ given. Rows not met yet and parts not built yet are listed in `signoff/pending`,
 | wake | 200 ns | 53 ns | worst of four | schematic |
 | pd_current | 5 µA | 0.070 µA, encoder excluded | ff_hot | schematic |
 | bias_startup | started | started | every | schematic |
-| power | 7 mW | 4.9 mW, encoder excluded, from the supply and reference currents of that run | tt | schematic |
+| power | 7 mW | 4.89 mW, encoder excluded (`signoff sim` of the power bench) | tt | schematic |
 | sndr, model_agreement | 33 dB, 0.25 LSB | not built | | model |
 | encoder_reset, unknown outputs | 0 | 0 | Icarus | RTL |
 | encoder_bench, encoder flow rows | | not built | | |
