@@ -141,9 +141,10 @@ Conversion
 ----------
 
 Two codes off on the 49 MHz tone
-   At tt, samples 39 and 40 of the conversion bench read 2 codes from the input at the end of
-   the track phase, where the tone is at its steepest (about 7 LSB/ns). The T/H lags its input
+   With the wider T/H switch that was later set aside, samples 39 and 40 of the conversion bench
+   at tt read 2 codes from the input at the end of the track phase, where the tone is at its steepest (about 7 LSB/ns). The T/H lags its input
    by about 110 ps, one LSB at that slope, and the reference path shortens the LSB to 12.2 mV,
    which adds 0.5 LSB at that level. Not fixed yet: a wider ladder switch would take out most of
    the gain error, and more T/H bandwidth or a sampling instant that includes the lag would take
-   out the rest. Every DC and out-of-range level converts within one code.
+   out the rest. Every DC and out-of-range level converted within one code. With the present
+   switch the bench has not finished a run yet.
