@@ -7,8 +7,8 @@ niata-fold one folder, folder 0 and its seven preamplifiers on a slow ramp
 vdda vdda 0 {vdd}
 vrefp refps 0 1.6
 vrefn refns 0 0.8
-rrefp refps refp 50
-rrefn refns refn 50
+rrefp refps refp 20
+rrefn refns refn 20
 vpd pd 0 0
 .include ../spice/bias.spice
 xbias pd vbn vdda 0 bias

@@ -17,8 +17,8 @@ vddc vddc 0 {vdd}
 vpd pd 0 0
 vrefp refp_source 0 1.6
 vrefn refn_source 0 0.8
-rrefp refp_source refp 50
-rrefn refn_source refn 50
+rrefp refp_source refp 20
+rrefn refn_source refn 20
 
 * tail bias
 xbias pd vbn vdda 0 bias
