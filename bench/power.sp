@@ -4,7 +4,7 @@ niata-fold power while converting
 .include fixture.spice
 
 * whole-converter run, see the note on options in the conversion bench
-.options bypass=1 itl4=40
+.options klu bypass=1 itl4=40
 
 .param vcm=1.2 period=10n tfirst=5n
 

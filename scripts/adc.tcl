@@ -120,6 +120,126 @@ proc adc::missing_codes {found} {
     return $missing
 }
 
+# aperture delay
+
+# Least-squares fit of the hold node to the input while tracking,
+# vhold = a vin + b dvin/dt + c, so the hold node lags by d = -b / a. The
+# slope is taken in V/ns to keep the normal equations in scale.
+# Points within 0.1 ns of the hold edge are left out, as the switch is
+# already turning off there.
+proc adc::aperture_delay {track samples} {
+    set groups [dict create]
+    foreach row $track {
+        dict lappend groups [expr {int([dict get $row index])}] $row
+    }
+    set times [dict create]
+    foreach row $samples {
+        dict set times [expr {int([dict get $row index])}] [dict get $row t_sample]
+    }
+    set sums [lrepeat 9 0.0]
+    set right [lrepeat 3 0.0]
+    set used 0
+    dict for {index points} $groups {
+        if {![dict exists $times $index]} {
+            error "track window $index has no sample"
+        }
+        set edge [dict get $times $index]
+        set count [llength $points]
+        if {$count < 3} {
+            error "track window $index has $count points"
+        }
+        for {set j 1} {$j < $count - 1} {incr j} {
+            set before [lindex $points $j-1]
+            set here [lindex $points $j]
+            set after [lindex $points $j+1]
+            set t [dict get $here t]
+            if {$t > $edge - 0.1e-9} {
+                continue
+            }
+            set span [expr {[dict get $after t] - [dict get $before t]}]
+            if {$span <= 0} {
+                error "track window $index: times do not rise at point $j"
+            }
+            set slope [expr {([dict get $after vin] - [dict get $before vin]) / $span * 1e-9}]
+            set basis [list [dict get $here vin] $slope 1.0]
+            set value [dict get $here vhold]
+            for {set r 0} {$r < 3} {incr r} {
+                for {set c 0} {$c < 3} {incr c} {
+                    lset sums [expr {3 * $r + $c}] [expr {[lindex $sums [expr {3 * $r + $c}]] + [lindex $basis $r] * [lindex $basis $c]}]
+                }
+                lset right $r [expr {[lindex $right $r] + [lindex $basis $r] * $value}]
+            }
+            incr used
+        }
+    }
+    if {$used < 3} {
+        error "$used track points are too few to fit the aperture delay"
+    }
+    lassign [solve3 $sums $right] gain lead offset
+    if {$gain <= 0} {
+        error "the hold node does not follow the input (gain $gain)"
+    }
+    return [dict create delay [expr {-$lead / $gain * 1e-9}] gain $gain offset $offset points $used]
+}
+
+# 3 x 3 linear system by Cramer's rule
+proc adc::solve3 {matrix right} {
+    set det [det3 $matrix]
+    set diagonal [expr {[lindex $matrix 0] * [lindex $matrix 4] * [lindex $matrix 8]}]
+    if {$diagonal <= 0 || abs($det) < 1e-9 * $diagonal} {
+        error "the input has no slope in the track windows, so the aperture delay cannot be fitted"
+    }
+    set result {}
+    for {set c 0} {$c < 3} {incr c} {
+        set column $matrix
+        for {set r 0} {$r < 3} {incr r} {
+            lset column [expr {3 * $r + $c}] [lindex $right $r]
+        }
+        lappend result [expr {[det3 $column] / $det}]
+    }
+    return $result
+}
+
+proc adc::det3 {m} {
+    lassign $m a b c d e f g h i
+    expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}
+}
+
+# input at the effective sampling instant, the hold edge less the delay,
+# interpolated on the sample's own track window
+proc adc::effective_inputs {track samples delay} {
+    set groups [dict create]
+    foreach row $track {
+        dict lappend groups [expr {int([dict get $row index])}] $row
+    }
+    set result {}
+    foreach row $samples {
+        set index [expr {int([dict get $row index])}]
+        if {![dict exists $groups $index]} {
+            error "sample $index has no track window"
+        }
+        set points [dict get $groups $index]
+        set instant [expr {[dict get $row t_sample] - $delay}]
+        set found {}
+        for {set j 0} {$j < [llength $points] - 1} {incr j} {
+            set early [lindex $points $j]
+            set late [lindex $points $j+1]
+            set t0 [dict get $early t]
+            set t1 [dict get $late t]
+            if {$instant >= $t0 && $instant <= $t1 && $t1 > $t0} {
+                set share [expr {($instant - $t0) / ($t1 - $t0)}]
+                set found [expr {[dict get $early vin] + $share * ([dict get $late vin] - [dict get $early vin])}]
+                break
+            }
+        }
+        if {$found eq ""} {
+            error "sample $index: the effective instant lies outside its track window"
+        }
+        lappend result [dict replace $row vd $found]
+    }
+    return $result
+}
+
 # conversion errors
 
 proc adc::code_errors {samples vdd} {
@@ -209,28 +329,25 @@ proc adc::thresholds {crossings slopes offsets} {
 
 # wake-up time
 
+# first code from which every later one stays within 1 LSB of the ideal
+# code of its input
 proc adc::wake_time {samples vdd release} {
-    set codes {}
-    foreach row $samples {
-        lappend codes [code $row $vdd]
+    if {[llength $samples] == 0} {
+        error "no samples to judge the wake-up by"
     }
-    set tail [lsort -integer [lrange $codes end-7 end]]
-    if {[llength $tail] < 8} {
-        error "[llength $codes] codes are too few to tell the settled code"
-    }
-    set settled [lindex $tail 4]
-
-    # first code from which every later one stays within 1 LSB
     set first -1
-    for {set n [expr {[llength $codes] - 1}]} {$n >= 0} {incr n -1} {
-        if {abs([lindex $codes $n] - $settled) > 1} {
+    for {set n [expr {[llength $samples] - 1}]} {$n >= 0} {incr n -1} {
+        set row [lindex $samples $n]
+        if {abs([code $row $vdd] - [ideal_code [dict get $row vd]]) > 1} {
             break
         }
         set first $n
     }
     if {$first < 0} {
-        error "the last code is more than 1 LSB from the settled code"
+        set row [lindex $samples end]
+        error "the last code, [code $row $vdd], is more than 1 LSB from the ideal code [ideal_code [dict get $row vd]]"
     }
-    set ready [dict get [lindex $samples $first] t_out]
-    return [dict create t_wake [expr {$ready - $release}] settled $settled first $first]
+    set row [lindex $samples $first]
+    set ready [dict get $row t_out]
+    return [dict create t_wake [expr {$ready - $release}] code [code $row $vdd] ideal [ideal_code [dict get $row vd]] first $first]
 }

@@ -29,14 +29,21 @@ proc typ {path} {
     figure missing_codes [llength $missing]
 }
 
-proc conv {path} {
+proc conv {path track_path} {
     lassign [samples $path] vdd header rows
-    set errors [adc::code_errors $rows $vdd]
+    lassign [adc::read_table $track_path track {points track_ns}] track_header track
+    set fit [adc::aperture_delay $track $rows]
+    set delay [dict get $fit delay]
+    puts [format "aperture delay %.1f ps, tracking gain %.4f, from %d points" [expr {$delay * 1e12}] [dict get $fit gain] [dict get $fit points]]
+    set effective [adc::effective_inputs $track $rows $delay]
+    set errors [adc::code_errors $effective $vdd]
     foreach error $errors {
         lassign $error index vd ideal code flagged
-        puts [format "sample %d: vd %.2f mV, ideal %d, read %d, ovr %d" $index [expr {$vd * 1e3}] $ideal $code $flagged]
+        puts [format "sample %d: vd %.2f mV at the effective instant, ideal %d, read %d, ovr %d" $index [expr {$vd * 1e3}] $ideal $code $flagged]
     }
     figure code_errors [llength $errors]
+    figure aperture_ps [format %.1f [expr {$delay * 1e12}]]
+    figure track_ns [format %.3f [dict get $track_header track_ns]]
 }
 
 proc thresholds {crossing_path offset_path} {
@@ -62,7 +69,7 @@ proc thresholds {crossing_path offset_path} {
 proc wake {path} {
     lassign [adc::read_table $path samples {vdd release}] header rows
     set result [adc::wake_time $rows [dict get $header vdd] [dict get $header release]]
-    puts "settled code [dict get $result settled], first good code at edge [dict get $result first]"
+    puts "first code within 1 LSB of ideal from then on: [dict get $result code] (ideal [dict get $result ideal]) at edge [dict get $result first]"
     figure t_wake_ns [format %.2f [expr {[dict get $result t_wake] * 1e9}]]
 }
 
@@ -70,7 +77,7 @@ set mode [lindex $argv 0]
 set dir [folder]
 switch -- $mode {
     typ { typ [file join $dir samples.txt] }
-    conv { conv [file join $dir samples.txt] }
+    conv { conv [file join $dir samples.txt] [file join $dir track.txt] }
     thresholds { thresholds [file join $dir crossings.txt] [file join $dir offsets.txt] }
     wake { wake [file join $dir samples.txt] }
     default {

@@ -48,6 +48,16 @@ if {![regexp {(?n)^\.param .*period=(\d+)n} $body -> period] || ![regexp {(?n)^l
     error "$deck: no period or first sample time"
 }
 
+# parameters set for this run (signoff's --at), other than the segment's own
+foreach line [regexp -all -inline -line {^\.param .*$} $body] {
+    foreach {match name} [regexp -all -inline {(\w+)=\S+} $line] {
+        set key SIGNOFF_[string toupper $name]
+        if {$name ni {first_index count} && [info exists env($key)]} {
+            set body [regsub -line "^(\\.param .*\\m$name)=\\S+" $body "\\1=$env($key)"]
+        }
+    }
+}
+
 set size [expr {($total + $segments - 1) / $segments}]
 set jobs {}
 for {set segment 0} {$segment < $segments} {incr segment} {
@@ -88,27 +98,49 @@ if {[llength $failed]} {
     exit 1
 }
 
-# one sample file of all segments, in sample order
-set rows {}
-set header {}
-foreach job $jobs {
-    lassign $job segment start folder
-    lassign [adc::read_table [file join $folder samples.txt] samples {vdd}] header part
-    foreach row $part {
-        dict set row index [expr {[dict get $row index] + $start}]
-        lappend rows $row
+# one file of each kind for all segments, in sample order
+# A header value that differs between segments is taken at its least
+# (the narrowest track phase), except the supply, which is the first.
+proc merge {jobs kind name} {
+    global dir
+    set rows {}
+    set header {}
+    set columns {}
+    foreach job $jobs {
+        lassign $job segment start folder
+        set path [file join $folder $name]
+        lassign [adc::read_table $path $kind] part_header part
+        foreach row $part {
+            dict set row index [expr {int([dict get $row index]) + $start}]
+            lappend rows $row
+        }
+        if {$columns eq ""} {
+            set columns [dict keys [lindex $part 0]]
+            set header $part_header
+        }
+        dict for {key value} $part_header {
+            if {$key ne "vdd" && $value < [dict get $header $key]} {
+                dict set header $key $value
+            }
+        }
     }
+    dict set header count [llength $rows]
+    set channel [open [file join $dir $name] w]
+    puts $channel "niata-fold $kind"
+    dict for {key value} $header {
+        puts $channel "$key $value"
+    }
+    puts $channel "columns $columns"
+    foreach row $rows {
+        puts $channel [join [lmap column $columns {dict get $row $column}] " "]
+    }
+    puts $channel end
+    close $channel
 }
-set columns {index t_sample vd t_out d0 d1 d2 d3 d4 d5 ovr}
-set channel [open [file join $dir samples.txt] w]
-puts $channel "niata-fold samples"
-puts $channel "vdd [dict get $header vdd]"
-puts $channel "count [llength $rows]"
-puts $channel "columns $columns"
-foreach row $rows {
-    puts $channel [join [lmap name $columns {dict get $row $name}] " "]
+
+merge $jobs samples samples.txt
+if {[file exists [file join [lindex $jobs 0 2] track.txt]]} {
+    merge $jobs track track.txt
 }
-puts $channel end
-close $channel
 
 exec tclsh [file join $here measure.tcl] $mode >@ stdout

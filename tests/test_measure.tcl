@@ -118,16 +118,77 @@ check "offset over a negative slope lowers it" {
 } "ok"
 check "missing offsets fail" {adc::thresholds [ramp] [lrepeat 63 1.0] [lrepeat 15 0.0]} "error: *16 are needed"
 
+# aperture delay
+# A tone of 0.39 V at 49.2 MHz, the hold node following it with a known gain
+# and delay, sampled on the bench's 50 ps grid over the last 1.2 ns of each
+# track phase.
+proc tone {t} {
+    expr {0.39 * sin(2 * acos(-1) * 49.21875e6 * $t)}
+}
+proc code_row {index t_sample vd code} {
+    set row [dict create index $index t_sample $t_sample vd $vd t_out [expr {$t_sample + 20e-9}] ovr 0]
+    for {set bit 0} {$bit < 6} {incr bit} {
+        dict set row d$bit [expr {($code >> $bit) & 1 ? 1.8 : 0.0}]
+    }
+    return $row
+}
+proc track_case {delay gain {count 8} {input tone}} {
+    set samples {}
+    set track {}
+    for {set n 0} {$n < $count} {incr n} {
+        set t_sample [expr {300e-9 + $n * 10e-9 + 0.3e-9}]
+        set effective [$input [expr {$t_sample - $delay}]]
+        lappend samples [code_row $n $t_sample [$input $t_sample] [adc::ideal_code $effective]]
+        for {set j 0} {$j < 25} {incr j} {
+            set t [expr {$t_sample - 1.2e-9 + $j * 50e-12}]
+            lappend track [dict create index $n t $t vin [$input $t] vhold [expr {$gain * [$input [expr {$t - $delay}]]}]]
+        }
+    }
+    return [list $samples $track]
+}
+proc flat {t} {
+    return 0.1
+}
+check "known aperture delay" {
+    lassign [track_case 150e-12 0.99] samples track
+    set fit [adc::aperture_delay $track $samples]
+    list [near [dict get $fit delay] 150e-12 1e-12] [near [dict get $fit gain] 0.99 2e-3]
+} "ok ok"
+check "a hold node that leads gives a negative delay" {
+    lassign [track_case -100e-12 1.0] samples track
+    near [dict get [adc::aperture_delay $track $samples] delay] -100e-12 1e-12
+} "ok"
+check "effective input is taken before the hold edge" {
+    lassign [track_case 150e-12 1.0] samples track
+    set row [lindex [adc::effective_inputs $track $samples 150e-12] 3]
+    near [dict get $row vd] [tone [expr {[dict get $row t_sample] - 150e-12}]] 1e-4
+} "ok"
+check "codes read at the effective instant have no error" {
+    lassign [track_case 400e-12 1.0 16] samples track
+    set late [llength [adc::code_errors $samples 1.8]]
+    set fit [adc::aperture_delay $track $samples]
+    set effective [adc::effective_inputs $track $samples [dict get $fit delay]]
+    list [expr {$late > 0}] [llength [adc::code_errors $effective 1.8]]
+} "1 0"
+check "a DC input cannot give a delay" {
+    lassign [track_case 150e-12 1.0 8 flat] samples track
+    adc::aperture_delay $track $samples
+} "error: *no slope*"
+check "an instant outside the window fails" {
+    lassign [track_case 150e-12 1.0] samples track
+    adc::effective_inputs $track $samples 2e-9
+} "error: *outside its track window"
+check "a track window without its sample fails" {
+    lassign [track_case 150e-12 1.0] samples track
+    adc::aperture_delay $track [lrange $samples 1 end]
+} "error: track window 0 has no sample"
+
 # wake-up
-proc wake_rows {codes} {
+proc wake_rows {codes {vd 0.10625}} {
     set rows {}
     set n 0
     foreach code $codes {
-        set row [dict create index $n t_out [expr {100e-9 + $n * 10e-9}] ovr 0]
-        for {set bit 0} {$bit < 6} {incr bit} {
-            dict set row d$bit [expr {($code >> $bit) & 1 ? 1.8 : 0.0}]
-        }
-        lappend rows $row
+        lappend rows [code_row $n [expr {80e-9 + $n * 10e-9}] $vd $code]
         incr n
     }
     return $rows
@@ -144,7 +205,12 @@ check "release after the first code is not a negative wake" {
     set result [adc::wake_time [wake_rows {0 0 40 41 40 41 40 41 40 41 40}] 1.8 20e-9]
     near [dict get $result t_wake] 100e-9 1e-15
 } "ok"
-check "too few codes fail" {adc::wake_time [wake_rows {40 40 40}] 1.8 0} "error: *too few*"
+check "codes are judged against the ideal code, not the settled one" {
+    set result [adc::wake_time [wake_rows {0 0 38 42 41 41 41 41 41 41 41}] 1.8 50e-9]
+    near [dict get $result t_wake] 90e-9 1e-15
+} "ok"
+check "a run that settles on a wrong code fails" {adc::wake_time [wake_rows {0 0 42 42 42 42 42 42 42 42}] 1.8 50e-9} "error: the last code, 42, is more than 1 LSB from the ideal code 40"
+check "no samples fail" {adc::wake_time {} 1.8 0} "error: no samples*"
 
 # the command-line measurement on files in a run folder
 set measure [file join $here .. scripts measure.tcl]
@@ -162,10 +228,52 @@ check "typ figure from a run folder" {
     set env(SIGNOFF_DIR) [run_folder [list $cases/samples_good.txt samples.txt]]
     lindex [split [exec tclsh $measure typ] \n] end
 } "missing_codes = 60"
-check "conv figure from a run folder" {
-    set env(SIGNOFF_DIR) [run_folder [list $cases/samples_good.txt samples.txt]]
+proc write_table {path kind header rows} {
+    set channel [open $path w]
+    puts $channel "niata-fold $kind"
+    dict for {key value} $header {
+        puts $channel "$key $value"
+    }
+    puts $channel "count [llength $rows]"
+    puts $channel "columns [dict keys [lindex $rows 0]]"
+    foreach row $rows {
+        puts $channel [join [dict values $row] " "]
+    }
+    puts $channel end
+    close $channel
+}
+proc conv_folder {delay {damage {}}} {
+    lassign [track_case $delay 1.0 16] samples track
+    set folder [run_folder {}]
+    write_table [file join $folder samples.txt] samples {vdd 1.8} $samples
+    write_table [file join $folder track.txt] track {points 25 track_ns 2.9} $track
+    if {$damage eq "garble"} {
+        exec sed -i {12s/ [^ ]*$/ 0.0x1/} [file join $folder track.txt]
+    } elseif {$damage eq "truncate"} {
+        exec sed -i {$d} [file join $folder track.txt]
+    } elseif {$damage eq "remove"} {
+        file delete [file join $folder track.txt]
+    }
+    return $folder
+}
+check "conv figures from a run folder" {
+    set env(SIGNOFF_DIR) [conv_folder 250e-12]
+    set output [exec tclsh $measure conv]
+    regexp -line {^aperture_ps = (\S+)$} $output -> aperture
+    list [regexp -line {^code_errors = 0$} $output] [near $aperture 250 2] [regexp -line {^track_ns = 2.900$} $output]
+} "1 ok 1"
+check "conv without its track file stops" {
+    set env(SIGNOFF_DIR) [conv_folder 250e-12 remove]
     exec tclsh $measure conv
-} "code_errors = 0"
+} "error: *track.txt: no such file*"
+check "garbled track file stops conv" {
+    set env(SIGNOFF_DIR) [conv_folder 250e-12 garble]
+    exec tclsh $measure conv
+} "error: *track.txt:12: '0.0x1' is not a number*"
+check "truncated track file stops conv" {
+    set env(SIGNOFF_DIR) [conv_folder 250e-12 truncate]
+    exec tclsh $measure conv
+} "error: *track.txt: truncated*"
 check "garbled run file stops the measurement" {
     set env(SIGNOFF_DIR) [run_folder [list $cases/samples_garbled.txt samples.txt]]
     exec tclsh $measure typ
