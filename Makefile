@@ -49,7 +49,7 @@ logic:
 unit:
 	tclsh tests/run.tcl
 
-test: cosim unit
+test: cosim unit core_gds
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1;; esac; done
 
 clean:
@@ -66,6 +66,7 @@ core_gds:
 	test -s build/layout/core.gds
 
 layout: core_gds
+	signoff run signoff/core.toml
 
 layout_png: core_gds
 	$(PYTHON_EXE) layout/core_png.py build/layout/core.gds doc/core_layout.png

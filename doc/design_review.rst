@@ -177,3 +177,81 @@ Findings while building
      - none yet; a decoder that finds the 0-to-1 boundary of the cyclic code would remove it
      - the encoder testbench checks bubbles on fine[1] to fine[15] at every code and on fine[0]
        near its thresholds
+
+Findings on the first cut
+-------------------------
+
+The first cut was read as netlists and waveforms, with a clean-clone sign-off run, a tone run
+at tt with the hold nodes, ring, taps and bias saved, and timed runs of one deck under three
+solver settings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 18
+     - At ss_cold and ss_hot tone samples read two codes off, always towards mid-scale. The
+       held value lags the input by the T/H's time constant (110 ps at tt, about 170 ps at ss,
+       1.3 to 2 LSB at the tone's steepest), and the ideal was taken at the end of track.
+     - high
+     - The ideal of a sample is the input at the effective sampling instant, the end of track
+       less the aperture delay. The delay is fitted in the same run from the hold nodes against
+       the input over the last 1.2 ns of every track phase, never from the codes.
+     - conversion at every corner, which prints ``aperture_ps``; the measurement's tests with a
+       known delay of either sign
+   * - 19
+     - The ladder's power-down switch of 90 to 106 Ω with 20 Ω reference pins made the LSB 1.5
+       to 1.8 % short, and the T/H held 1 to 2 % less than its input when DC levels alternate,
+       so the two nearly cancelled.
+     - medium
+     - Switch of about 25 Ω, the held-value loss found and shrunk, every block bench on 20 Ω
+       reference sources, and a row on each part so that their product stays within 1 %.
+     - rows on ``thresholds.lsb_mv`` and the T/H bench's DC gain in alternating order, every
+       corner
+   * - 20
+     - The beta multiplier's 0.56 µm² resistor and 8 µm² reference devices gave about 6.6 % σ of
+       bias current. Over 30 mismatch samples the front-end current ran from 1065 to 1485 µA and
+       the least fine-signal gain fell to 1.13.
+     - medium
+     - Resistor of at least 20 µm², reference devices of at least 64 µm², degenerated devices
+       of at least 256 µm², mirror alike.
+     - ``make mc``, which prints the spread of front-end current and least gain
+   * - 21
+     - The wake time was counted from the code the run settles on, so a converter that wakes to
+       a wrong code passed.
+     - medium
+     - Codes are judged against the ideal code of the held input.
+     - wake at every corner; a measurement test in which the run settles on a wrong code
+   * - 22
+     - A ramp of 1/8 LSB steps for the agreement row is 512 whole-converter clocks, and the
+       bracket rule first planned passed a model table shifted by one row.
+     - high
+     - Two samples a threshold at ±0.25 LSB plus one past each end, through model and
+       transistors on the same sample index, with equal reference sources.
+     - not built: the agreement bench needs the model
+   * - 23
+     - A clean-clone CI run took 33 minutes with the model, agreement, flow and layout still
+       missing. A whole-converter clock cost 34 s of CPU at tt.
+     - medium
+     - KLU in every whole-converter deck (never in a deck that runs .noise), the conversion
+       bench in four parallel segments, and a CPU-minute table.
+     - ``doc/cpu_time.rst`` and the measured wall time of CI
+   * - 24
+     - Over 30 mismatch samples DNL reached 0.87 LSB and INL 1.69 LSB, which no locked row
+       judges.
+     - low
+     - The README and the datasheet give the distribution of DNL, INL and the least threshold
+       step over the samples.
+     - ``make mc``
+   * - 25
+     - The pd clock gate was a NAND of clk and the inverted pd, so a release while clk was high
+       sent a truncated first pulse to the encoder, the comparators and the T/H.
+     - low
+     - A glitch-free gate: pd re-timed by a latch that is transparent while clk is low.
+     - the wake bench releases pd while clk is high at every corner, and the row
+       ``gated_clock_pulse`` holds the narrowest gated clock pulse after release

@@ -40,6 +40,40 @@ xpre27 vhp vhn t62 t2 p27p p27n vbn vdda vssa preamp
 * folders and interpolation ring
 xcore p0p p0n p1p p1n p2p p2n p3p p3n p4p p4n p5p p5n p6p p6n p7p p7n p8p p8n p9p p9n p10p p10n p11p p11n p12p p12n p13p p13n p14p p14n p15p p15n p16p p16n p17p p17n p18p p18n p19p p19n p20p p20n p21p p21n p22p p22n p23p p23n p24p p24n p25p p25n p26p p26n p27p p27n r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 r18 r19 r20 r21 r22 r23 r24 r25 r26 r27 r28 r29 r30 r31 vbn vdda vssa core
 
+* ring node wire loads, 100 um to the comparator row at 0.08 fF/um
+cw_r0 r0 vssa 8f
+cw_r1 r1 vssa 8f
+cw_r2 r2 vssa 8f
+cw_r3 r3 vssa 8f
+cw_r4 r4 vssa 8f
+cw_r5 r5 vssa 8f
+cw_r6 r6 vssa 8f
+cw_r7 r7 vssa 8f
+cw_r8 r8 vssa 8f
+cw_r9 r9 vssa 8f
+cw_r10 r10 vssa 8f
+cw_r11 r11 vssa 8f
+cw_r12 r12 vssa 8f
+cw_r13 r13 vssa 8f
+cw_r14 r14 vssa 8f
+cw_r15 r15 vssa 8f
+cw_r16 r16 vssa 8f
+cw_r17 r17 vssa 8f
+cw_r18 r18 vssa 8f
+cw_r19 r19 vssa 8f
+cw_r20 r20 vssa 8f
+cw_r21 r21 vssa 8f
+cw_r22 r22 vssa 8f
+cw_r23 r23 vssa 8f
+cw_r24 r24 vssa 8f
+cw_r25 r25 vssa 8f
+cw_r26 r26 vssa 8f
+cw_r27 r27 vssa 8f
+cw_r28 r28 vssa 8f
+cw_r29 r29 vssa 8f
+cw_r30 r30 vssa 8f
+cw_r31 r31 vssa 8f
+
 * fine comparators on the ring
 xfine0 r0 r16 latch fine0 fineb0 done0 vdda vssa strongarm
 xfine1 r1 r17 latch fine1 fineb1 done1 vdda vssa strongarm
