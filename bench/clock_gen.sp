@@ -10,8 +10,9 @@ vdd vdda 0 {vdd}
 vclk clk_src 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
 rclk clk_src clk 50
 
-* power-down from 80 ns on
-vpd pd_src 0 pwl(0 0 80n 0 80.2n {vdd})
+* power-down from 80 ns, released at 305 ns while clk is high, entered again at
+* 343 ns while clk is high and released at 360 ns while clk is low
+vpd pd_src 0 pwl(0 0 80n 0 80.2n {vdd} 305n {vdd} 305.2n 0 343n 0 343.2n {vdd} 360n {vdd} 360.2n 0)
 rpd pd_src pd 1k
 
 * done inputs rise 1 ns after clk falls, about 0.5 ns after latch at tt, and stay low in power-down
@@ -68,7 +69,7 @@ xencp encn clk_enc vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0
 
 .control
 save vdda clk track track_b latch clk_enc pd vcg#branch xclock.tmo outp outn
-tran 5p 310n 0 20p
+tran 5p 405n 0 20p
 meas tran vsup find v(vdda) at=1n
 let vh = vsup / 2
 
@@ -126,6 +127,64 @@ if enc_pd > 0.1 * vsup
   let parked = 0
 end
 
+* narrowest pulse in the first four after each release, the next entry included:
+* clk_enc and latch high, track low
+* A pulse whose edges are not both found counts as zero width.
+let enc_min = 1
+let latch_min = 1
+let hold_min = 1
+foreach release 304.9n 359.9n
+  foreach pulse 1 2 3 4
+    let up = -1
+    let down = -1
+    meas tran up when v(clk_enc)=$&vh rise=$pulse td=$release
+    meas tran down when v(clk_enc)=$&vh fall=$pulse td=$release
+    let width = down - up
+    if up < 0
+      let width = 0
+    end
+    if down < up
+      let width = 0
+    end
+    if width < enc_min
+      let enc_min = width
+    end
+
+    let up = -1
+    let down = -1
+    meas tran up when v(latch)=$&vh rise=$pulse td=$release
+    meas tran down when v(latch)=$&vh fall=$pulse td=$release
+    let width = down - up
+    if up < 0
+      let width = 0
+    end
+    if down < up
+      let width = 0
+    end
+    if width < latch_min
+      let latch_min = width
+    end
+
+    let up = -1
+    let down = -1
+    meas tran down when v(track)=$&vh fall=$pulse td=$release
+    meas tran up when v(track)=$&vh rise=$pulse td=$release
+    let width = up - down
+    if down < 0
+      let width = 0
+    end
+    if up < down
+      let width = 0
+    end
+    if width < hold_min
+      let hold_min = width
+    end
+  end
+end
+let enc_min_ns = enc_min * 1e9
+let latch_min_ns = latch_min * 1e9
+let hold_min_ns = hold_min * 1e9
+
 echo "t_track_ns = $&t_track_ns"
 echo "timeout_ns = $&timeout_ns"
 echo "track_ns = $&track_ns"
@@ -137,5 +196,8 @@ echo "t_enc_ps = $&t_enc_ps"
 echo "p_mw = $&p_mw"
 echo "i_pd_ua = $&i_pd_ua"
 echo "parked = $&parked"
+echo "enc_min_ns = $&enc_min_ns"
+echo "latch_min_ns = $&latch_min_ns"
+echo "hold_min_ns = $&hold_min_ns"
 .endc
 .end

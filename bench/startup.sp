@@ -15,11 +15,11 @@ rpdb pdb_src pdb 1k
 xbiasa pda vbna vdda_a 0 bias
 xbiasb pdb vbnb vdda_b 0 bias
 
-* tail gates on vbn
+* tail gates on vbn, 112 in the preamplifiers and 56 in the folders
 vtaila taila 0 0.3
 vtailb tailb 0 0.3
-xloada taila vbna 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=120
-xloadb tailb vbnb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=120
+xloada taila vbna 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=168
+xloadb tailb vbnb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=168
 
 .control
 save vbna vbnb vsa#branch vsb#branch

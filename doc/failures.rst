@@ -78,6 +78,34 @@ T/H bandwidth 0.93 GHz at ss_cold
    grows with the input. The smaller switch stays, and the bandwidth and lag-spread rows stand
    open until the switch, its dummies and the hold capacitor are sized together.
 
+Bias tail current moved with the corner
+   A reference of four long devices (W=6 L=2.7) met the matching area but moved the tail
+   current by −15 % at ss_cold and +23 % at ff_hot, because it does not track the W=2 L=1 tails.
+   Strings of W=8 L=1 devices still lost 8 % at ss_cold. The reference is now 16 strings of two
+   W=2 L=1 devices, within 3 % of the first cut's tail current at every corner.
+
+Bias settled too slowly
+   With four times the gate area on vbn and the first cut's start-up, vbn took 91 to 150 ns to
+   settle within 1 % after release. The first cut itself needed 99 to 102 ns at ss once the
+   start-up bench carried the converter's 168 tail gates instead of 120. The reference side now
+   carries three times the degenerated current through a 3:1 mirror, and a longer start-up sense
+   device keeps injecting until vbn is near its final value: 43 to 75 ns.
+
+Larger bias mirror failed to start
+   Mirror devices of 144 µm² brought the tail σ to 1.8 %, but vbp settled too slowly and the
+   start-up bench read ``started`` = 0 at three corners. Devices of 75 µm² give 2.3 %.
+
+Clock-gate latch drew 0.9 µA in power-down
+   Clocked-inverter latches needed an inverted clock, whose inverter switched with the running
+   clock while pd was high (0.91 µA at tt against 0.053 µA). Set-reset latches whose outputs
+   stay still in power-down replaced them.
+
+Comparator runt at power-down entry
+   An enable cleared directly by pd cut the last gated high phase short, giving a 0.27 ns
+   comparator clock pulse. The enable is now cleared only while the gated clock is low, and the
+   comparator clock and the return to track are enabled by a second latch at the next rising
+   edge.
+
 Front end
 ---------
 
@@ -142,9 +170,17 @@ Conversion
 
 Two codes off on the 49 MHz tone
    With the wider T/H switch that was later set aside, samples 39 and 40 of the conversion bench
-   at tt read 2 codes from the input at the end of the track phase, where the tone is at its steepest (about 7 LSB/ns). The T/H lags its input
-   by about 110 ps, one LSB at that slope, and the reference path shortens the LSB to 12.2 mV,
-   which adds 0.5 LSB at that level. Not fixed yet: a wider ladder switch would take out most of
-   the gain error, and more T/H bandwidth or a sampling instant that includes the lag would take
-   out the rest. Every DC and out-of-range level converted within one code. With the present
-   switch the bench has not finished a run yet.
+   at tt read 2 codes from the input at the end of the track phase, where the tone is at its
+   steepest (about 7 LSB/ns), and a clean-clone run read 4 samples at ss_cold and 7 at ss_hot
+   two codes off, always towards mid-scale. The held value lags its input by the T/H's time
+   constant, and the ideal code was taken from the input at the end of track. The ideal is now
+   the input at the effective sampling instant, the end of track less the aperture delay
+   fitted in the same run from the hold nodes (110.1 ps at tt and 130.4 ps at ss_hot on the
+   schematic, ``signoff sim`` of the conversion bench), and both corners then read no sample
+   more than one code off.
+
+Runt clock after pd release
+   The pd clock gate was a NAND of clk and the inverted pd. The wake bench, releasing pd at
+   107 ns while clk is high, saw a first encoder clock pulse of 2.39 ns at tt (``signoff sim``
+   of the wake bench on the schematic, row ``gated_clock_pulse``). The gate now takes pd
+   through a latch that is transparent while clk is low.
