@@ -1,4 +1,4 @@
-niata-fold folding core alone, fine-signal bandwidth at two crossings
+niata-fold folding core alone, fine-signal bandwidth at the crossing of each fine signal
 .include ../spice/folder.spice
 .include ../spice/interpolator.spice
 .include ../spice/core.spice
@@ -130,25 +130,31 @@ rs27n src27n p27n 15.1k
 xcore p0p p0n p1p p1n p2p p2n p3p p3n p4p p4n p5p p5n p6p p6n p7p p7n p8p p8n p9p p9n p10p p10n p11p p11n p12p p12n p13p p13n p14p p14n p15p p15n p16p p16n p17p p17n p18p p18n p19p p19n p20p p20n p21p p21n p22p p22n p23p p23n p24p p24n p25p p25n p26p p26n p27p p27n r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 r18 r19 r20 r21 r22 r23 r24 r25 r26 r27 r28 r29 r30 r31 vbn vdda 0 core
 
 .control
-save r0 r16 r2 r18
+save r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 r18 r19 r20 r21 r22 r23 r24 r25 r26 r27 r28 r29 r30 r31
 
-* fine signal 2 at threshold 34
-alter vd dc = 0.025
-ac dec 40 1e6 1e11
-let h = abs(v(r2) - v(r18))
-let h0 = h[0]
-meas ac f3_fine2 when h=h0/sqrt(2) fall=1
-let tau2 = 1e9 / (2 * pi * f3_fine2)
-set tau2 = "$&tau2"
+* fine signal k = r(k) - r(k+16) crosses at threshold 32 + k, vd = k x 12.5 mV
+let tau_ns = 0
+let found = 0
+let k = 0
+while k < 16
+  let m = k + 16
+  alter vd dc = $&k * 0.0125
+  ac dec 40 1e6 1e11
+  let h = abs(v(r$&k) - v(r$&m))
+  let h0 = h[0]
+  let f3 = 0
+  meas ac f3 when h=h0/sqrt(2) fall=1
+  if f3 > 0
+    let tau_ns = max(tau_ns, 1e9 / (2 * pi * f3))
+    let found = found + 1
+  end
+  let k = k + 1
+end
 
-* fine signal 0 at threshold 32, a folder output pair
-alter vd dc = 0
-ac dec 40 1e6 1e11
-let h = abs(v(r0) - v(r16))
-let h0 = h[0]
-meas ac f3_fine0 when h=h0/sqrt(2) fall=1
-let tau0 = 1e9 / (2 * pi * f3_fine0)
-let tau_ns = max(tau0, $tau2)
-echo "tau_ns = $&tau_ns"
+* a missed bandwidth leaves the figure out
+echo "found = $&found"
+if found eq 16
+  echo "tau_ns = $&tau_ns"
+end
 .endc
 .end

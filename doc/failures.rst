@@ -139,6 +139,38 @@ Crossing count broke at ff_hot
    Fine signal 11 crossed zero once more near k = −5 inside the sweep, which shifted every later
    crossing. Each threshold is now searched from 8 LSB below its nominal value.
 
+Folding core layout
+-------------------
+
+Folder outputs four times slower than the schematic
+   The first floor plan put each folder pair's four pieces across the whole row, with a
+   folder's outp and outn on adjacent tracks, so every output ran the row width in all seven
+   rows and carried 130 fF (fine-signal time constant 1.0 ns at tt). Outputs in ring order on
+   narrow tracks gave 68 to 87 fF and 0.65 to 0.77 ns, still over the 0.6 ns budget at three
+   corners, and with that core the conversion bench read 10 samples two or three codes towards
+   mid-scale at ss_cold. Each pair is now one compact ABBA group, the four folders' groups
+   stand side by side in every row, and each output has one m4 bus up the height at the edge
+   of its group, with groups 1 and 3 flipped so that neighbouring buses carry outputs 45° apart
+   on the ring: 30 to 34 fF and 0.44 to 0.57 ns.
+
+Compact groups alone missed the budget
+   With the buses 3.2 µm apart on m3 the time constant was 0.622 ns at ss_hot, because coupling
+   between opposite outputs counts twice. The bus placement above fixed it. Folding the ring
+   into two rows removed 5 fF of capacitance to ground from each output and barely helped.
+
+Open outputs after the move to m4
+   A via3 drawn at the 0.2 µm cut size gives no cut, because Magic expects the contact drawn at
+   0.32 µm, and lone m3 pads of 0.19 µm² broke the minimum area. Both were redrawn.
+
+Load row too close to the ring
+   The load resistors stood 0.4 µm below the ring (0.84 µm needed) and their taps touched the
+   ring resistor heads, which DRC and LVS both reported. The row moved 1.5 µm lower.
+
+Settling bench missed the slowest fine signal
+   Measured at two crossings, the time constant read 0.546 ns at ss_hot where fine signals 11
+   to 15, slowed by folder 3's full-row gate tracks, reach 0.567 ns. The bench now measures all
+   sixteen and prints nothing unless every measurement is found.
+
 Benches
 -------
 

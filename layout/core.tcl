@@ -19,6 +19,14 @@ proc via2 {x y} {
     rect m3 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
 }
 
+# m2 to m4 stack; its m3 pad stands alone, so it is grown to the 0.24 um2 minimum area
+proc via3 {x y} {
+    via2 $x $y
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m4 [expr {$x - 0.23}] [expr {$y - 0.23}] [expr {$x + 0.23}] [expr {$y + 0.23}]
+}
+
 proc stub {x y1 y2} {
     if {$y1 > $y2} {lassign [list $y1 $y2] y2 y1}
     rect m1 [expr {$x - 0.16}] $y1 [expr {$x + 0.16}] $y2
@@ -28,8 +36,8 @@ proc track {layer y x1 x2 {half 0.2}} {
     rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
 }
 
-proc bus {x y1 y2} {
-    rect m3 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+proc bus {x y1 y2 {layer m3}} {
+    rect $layer [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
 }
 
 proc pin {name layer x y} {
@@ -71,107 +79,111 @@ proc device {name type cx cy} {
 
 # floor plan
 set pitch 1.6
-set unit 27.0
+set unit 16.0
 set rows 7
 set left -4.0
-set right 30.5
-set first 1.6
-set last 27.0
+set right 37.5
 set vssabus -3.0
 set vbnbus -2.0
-set outbus 28.0
 set top [expr {$rows * $unit + 0.62}]
-set bottom -32.6
 
-# middle tracks: vssa, s0 to s3, then the folder outputs in ring order
-# (outp0 to outp3, outn0 to outn3) on narrow, spaced tracks and buses. With each
-# folder's outp and outn side by side, their coupling of about 25 fF slowed the
-# fine signals to a 1 ns time constant.
-proc midtrack {base j} {
-    if {$j < 5} {return [expr {$base + 4.8 + 0.8 * $j}]}
-    return [expr {$base + 8.0 + 1.1 * ($j - 4)}]
-}
-proc busx {n} {return [expr {$::outbus + 2.0 * $n}]}
-proc gatetrack {base j} {return [expr {$base + 20.6 + 0.8 * $j}]}
+# middle tracks: vssa, then the source, outp and outn tracks, which are cut into
+# one short piece for each folder's group
+proc midtrack {base j} {return [expr {$base + [lindex {4.8 5.6 6.6 7.6} $j]}]}
+proc drainj {polarity} {return [expr {2 + ($polarity eq "n")}]}
+proc gatetrack {base j} {return [expr {$base + 11.0 + 0.6 * $j}]}
 proc outindex {folder polarity} {return [expr {$folder + 4 * ($polarity eq "n")}]}
 
-# pair rows: A0 A1 A2 A3 B0 B1 B2 B3 B3 B2 B1 B0 A3 A2 A1 A0 between dummies, so every
-# pair of every folder shares the row centroid
-set order {}
-foreach side {a b} { foreach f {0 1 2 3} { lappend order [list $side $f] } }
-set order [concat $order [lreverse $order]]
-set tailorder {0 1 2 3 3 2 1 0}
+# Every folder holds one group of four pieces, A B B A, between dummies, and the
+# four groups follow each other along the row, so each output needs only a short
+# drain track in every row and one m4 bus up the height. A folder's outp and outn
+# buses stand at the two edges of its group, 6.4 um apart, because their coupling
+# counts twice. Groups 1 and 3 are flipped, so the buses that meet between two
+# groups carry outputs one ring step (45 degrees) apart.
+proc groupx {f} {return [expr {2.4 + 8.0 * $f}]}
+proc busx {n} {
+    set f [expr {$n % 4}]
+    set right [expr {($n >= 4) != ($f % 2)}]
+    return [expr {[groupx $f] - 0.8 + 6.4 * $right}]
+}
 
 for {set k 0} {$k < $rows} {incr k} {
     set base [expr {$k * $unit}]
     set tailY [expr {$base + 3.0}]
-    set pairY [expr {$base + 18.6}]
+    set pairY [expr {$base + 9.0}]
     set vbnY [expr {$base + 1.3}]
+    set vssaY [midtrack $base 0]
 
     tapstrip $base $left $right
     via1 $vssabus [expr {$base + 0.31}]
     via2 $vssabus [expr {$base + 0.31}]
-
-    # tracks
     track m2 $vbnY $left $right
     via2 $vbnbus $vbnY
-    track m2 [midtrack $base 0] $left $right
-    via2 $vssabus [midtrack $base 0]
-    for {set j 1} {$j < 5} {incr j} {
-        track m2 [midtrack $base $j] $first $last
-    }
-    for {set n 0} {$n < 8} {incr n} {
-        track m2 [midtrack $base [expr {5 + $n}]] $first [expr {[busx $n] + 0.22}] 0.1
-        via2 [busx $n] [midtrack $base [expr {5 + $n}]]
-    }
-    for {set j 0} {$j < 8} {incr j} {
-        track m2 [gatetrack $base $j] $left $last
-    }
+    track m2 $vssaY $left $right
+    via2 $vssabus $vssaY
 
-    # input pairs, sources left and drains right
-    for {set i 0} {$i < 18} {incr i} {
+    # input pairs, sources left and drains right; dummies at the row ends and between groups
+    # Each drain track runs from its bus to the farthest drain on it.
+    for {set f 0} {$f < 4} {incr f} {
+        set drains(p$f) [busx $f]
+        set drains(n$f) [busx [expr {$f + 4}]]
+    }
+    for {set i 0} {$i < 21} {incr i} {
         set cx [expr {0.8 + $pitch * $i}]
         device pair_${k}_$i pair $cx $pairY
-        # row-end dummies: m1 shorts gate, source and drain and runs to the tap strip
-        if {$i == 0 || $i == 17} {
+        if {$i % 5 == 0} {
             rect m1 [expr {$cx - 0.51}] [expr {$pairY - 1.155}] [expr {$cx + 0.51}] [expr {$pairY + 1.235}]
             stub $cx [expr {$pairY + 1.0}] [expr {$base + $unit + 0.4}]
             continue
         }
-        lassign [lindex $order [expr {$i - 1}]] side f
+        set f [expr {$i / 5}]
+        set q [expr {$i % 5}]
+        set side [expr {$q == 1 || $q == 4 ? "a" : "b"}]
         if {($side eq "a") == ($k % 2 == 0)} {set pol p} else {set pol n}
-        set gatej [expr {$side eq "a" ? $f : 4 + $f}]
-        set gy [gatetrack $base $gatej]
+        set gy [gatetrack $base [expr {$side eq "a" ? $f : 4 + $f}]]
         stub $cx [expr {$pairY + 1.1}] [expr {$gy + 0.19}]
         via1 $cx $gy
-        set sy [midtrack $base [expr {1 + $f}]]
+        set sy [midtrack $base 1]
         stub [expr {$cx - 0.395}] [expr {$pairY - 1.0}] [expr {$sy - 0.19}]
         via1 [expr {$cx - 0.395}] $sy
-        set dy [midtrack $base [expr {5 + [outindex $f $pol]}]]
+        set dy [midtrack $base [drainj $pol]]
         stub [expr {$cx + 0.395}] [expr {$pairY - 1.0}] [expr {$dy - 0.19}]
         via1 [expr {$cx + 0.395}] $dy
+        lappend drains($pol$f) [expr {$cx + 0.395}]
     }
 
-    # tails, sources left and drains right
-    # Tail centres sit 1.205 um off the pair grid so that their stubs never meet
-    # the pair source stubs, which reach down through the same tracks.
-    for {set m 0} {$m < 10} {incr m} {
-        set cx [expr {0.8 + $pitch * (2 * $m - 1) + 1.205}]
-        device tail_${k}_$m tail $cx $tailY
-        if {$m == 0 || $m == 9} {
+    # tails on a 4 um pitch, two under every group
+    # Tail drains sit 0.64 um or more from the pair source stubs, which reach down
+    # to the same source track.
+    for {set j 0} {$j < 10} {incr j} {
+        set cx [expr {-0.4 + 4.0 * $j}]
+        device tail_${k}_$j tail $cx $tailY
+        if {$j == 0 || $j == 9} {
             rect m1 [expr {$cx - 0.76}] [expr {$tailY - 1.235}] [expr {$cx + 0.76}] [expr {$tailY + 1.155}]
             stub $cx [expr {$tailY - 1.0}] [expr {$base + 0.2}]
             continue
         }
-        set f [lindex $tailorder [expr {$m - 1}]]
         stub $cx [expr {$tailY - 1.1}] [expr {$vbnY - 0.19}]
         via1 $cx $vbnY
-        set vy [midtrack $base 0]
-        stub [expr {$cx - 0.645}] [expr {$tailY + 1.0}] [expr {$vy + 0.19}]
-        via1 [expr {$cx - 0.645}] $vy
-        set sy [midtrack $base [expr {1 + $f}]]
+        stub [expr {$cx - 0.645}] [expr {$tailY + 1.0}] [expr {$vssaY + 0.19}]
+        via1 [expr {$cx - 0.645}] $vssaY
+        set sy [midtrack $base 1]
         stub [expr {$cx + 0.645}] [expr {$tailY + 1.0}] [expr {$sy + 0.19}]
         via1 [expr {$cx + 0.645}] $sy
+    }
+
+    # group tracks, bus taps and gate tracks
+    for {set f 0} {$f < 4} {incr f} {
+        set gx [groupx $f]
+        track m2 [midtrack $base 1] [expr {$gx - 0.61}] [expr {$gx + 6.06}] 0.1
+        foreach pol {p n} {
+            set xs [lsort -real $drains($pol$f)]
+            set y [midtrack $base [drainj $pol]]
+            track m2 $y [expr {[lindex $xs 0] - 0.22}] [expr {[lindex $xs end] + 0.22}] 0.1
+            via3 [busx [outindex $f $pol]] $y
+        }
+        track m2 [gatetrack $base $f] $left [expr {$gx + 5.1}] 0.1
+        track m2 [gatetrack $base [expr {4 + $f}]] $left [expr {$gx + 5.1}] 0.1
     }
 
     # gate pins at the left end
@@ -185,84 +197,114 @@ tapstrip [expr {$rows * $unit}] $left $right
 via1 $vssabus [expr {$rows * $unit + 0.31}]
 via2 $vssabus [expr {$rows * $unit + 0.31}]
 
-# resistor rows: ring segments 0 to 31 between dummies, loads in ring order
-# between dummies, output tracks above both
+# Resistor rows. The ring is folded into two rows with node 2 and node 18 at its
+# ends. Even nodes face the gap between the rows, so every output node lies there
+# and reaches its bus by one short jog.
 set rpitch 1.5
-set ringY -16.94
-set loadY -20.0
-set ringX 0.0
-set loadX [expr {$ringX + 34 * $rpitch + 2.0}]
-proc otrack {n} {return [expr {-1.0 - 1.2 * $n}]}
-for {set n 0} {$n < 8} {incr n} {
-    via2 [busx $n] [otrack $n]
-}
+set ringX 2.75
+set fold 2
+set topRow -8.0
+set bottomRow -24.0
+set loadY -42.5
+set bottom [expr {$loadY - 12.6}]
+proc ringx {u} {return [expr {$::ringX + $::rpitch * $u}]}
 
-proc ringx {s} {return [expr {$::ringX + 0.345 + $::rpitch * ($s + 1)}]}
-for {set s -1} {$s <= 32} {incr s} {
-    set cx [ringx $s]
-    device ring_[expr {$s + 1}] ring $cx $ringY
-    if {$s == -1 || $s == 32} {
-        rect m1 [expr {$cx - 0.295}] [expr {$ringY - 6.74}] [expr {$cx + 0.295}] [expr {$ringY + 6.74}]
-        rect m1 [expr {$cx - 0.295}] $bottom [expr {$cx + 0.295}] [expr {$ringY - 6.0}]
+foreach y [list $topRow $bottomRow] name {ringtop ringbottom} {
+    for {set u -1} {$u <= 16} {incr u} {
+        device ${name}_[expr {$u + 1}] ring [ringx $u] $y
     }
 }
 
-# ring straps: even nodes on top, odd nodes below
-set topY [expr {$ringY + 5.7}]
-set botY [expr {$ringY - 5.7}]
-for {set node 1} {$node < 32} {incr node} {
-    if {$node % 2 == 0} {set y $topY} else {set y $botY}
-    set x1 [ringx [expr {$node - 1}]]
-    set x2 [ringx $node]
+# row-end dummies: m1 over both rows runs up to the first tap strip
+foreach u {-1 16} {
+    set cx [ringx $u]
+    rect m1 [expr {$cx - 0.295}] [expr {$bottomRow - 6.74}] [expr {$cx + 0.295}] 0.3
+}
+
+# straps, keeping the place of every node
+for {set j 1} {$j < 16} {incr j} {
+    set node [expr {($fold + $j) % 32}]
+    set y [expr {$topRow + ($node % 2 ? 5.7 : -5.7)}]
+    set x1 [ringx [expr {$j - 1}]]
+    set x2 [ringx $j]
     rect m1 $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
     pin r$node m1 [expr {($x1 + $x2) / 2}] $y
-}
-rect m1 [expr {[ringx 0] - 0.295}] [expr {$topY - 0.3}] [expr {[ringx 0] + 0.295}] [expr {$topY + 0.3}]
-pin r0 m1 [ringx 0] $topY
+    set place($node) [list [expr {($x1 + $x2) / 2}] top]
 
-# folder outputs to ring nodes and loads
+    set node [expr {($fold + 16 + $j) % 32}]
+    set y [expr {$bottomRow + ($node % 2 ? -5.7 : 5.7)}]
+    set x1 [ringx [expr {15 - $j}]]
+    set x2 [ringx [expr {16 - $j}]]
+    rect m1 $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    pin r$node m1 [expr {($x1 + $x2) / 2}] $y
+    set place($node) [list [expr {($x1 + $x2) / 2}] bottom]
+}
+foreach node [list $fold [expr {$fold + 16}]] u {0 15} {
+    set cx [ringx $u]
+    rect m1 [expr {$cx - 0.295}] [expr {$bottomRow + 5.4}] [expr {$cx + 0.295}] [expr {$topRow - 5.4}]
+    pin r$node m1 $cx [expr {($topRow + $bottomRow) / 2}]
+}
+
+# output jogs, on levels stepping away from their own row, shared where they do not overlap
+set levels(top) {}
+set levels(bottom) {}
 for {set f 0} {$f < 4} {incr f} {
     foreach pol {p n} {
         set n [outindex $f $pol]
-        set node [expr {4 * $f + ($pol eq "n" ? 16 : 0)}]
-        set y [otrack $n]
-        if {$node == 0} {
-            foreach s {0 31} {
-                stub [ringx $s] [expr {$ringY + 6.0}] [expr {$y - 0.19}]
-                via1 [ringx $s] $y
-            }
-        } else {
-            set x [expr {([ringx [expr {$node - 1}]] + [ringx $node]) / 2}]
-            stub $x [expr {$topY}] [expr {$y - 0.19}]
-            via1 $x $y
+        lassign $place([expr {4 * $f + ($pol eq "n" ? 16 : 0)}]) x row
+        set x1 [expr {min($x, [busx $n]) - 0.22}]
+        set x2 [expr {max($x, [busx $n]) + 0.22}]
+        set level 0
+        foreach end $levels($row) {
+            if {$x1 > $end + 0.3} break
+            incr level
         }
-        set x [expr {$loadX + 0.345 + $rpitch * ($n + 1)}]
-        stub $x [expr {$loadY + 9.0}] [expr {$y - 0.19}]
+        if {$level == [llength $levels($row)]} {lappend levels($row) $x2} else {lset levels($row) $level $x2}
+        if {$row eq "top"} {
+            set y [expr {$topRow - 6.5 - 0.6 * $level}]
+            stub $x [expr {$topRow - 5.7}] [expr {$y - 0.19}]
+        } else {
+            set y [expr {$bottomRow + 6.5 + 0.6 * $level}]
+            stub $x [expr {$bottomRow + 5.7}] [expr {$y + 0.19}]
+        }
         via1 $x $y
-        set start [expr {$node == 0 ? [ringx 0] : ([ringx [expr {$node - 1}]] + [ringx $node]) / 2}]
-        track m2 $y [expr {min($start, [busx $n]) - 0.3}] [expr {$x + 0.3}] 0.1
+        via3 [busx $n] $y
+        track m2 $y $x1 $x2 0.1
     }
 }
 
+# loads on a uniform pitch between dummies, each joined to the bus nearest above it
+set loadtap [expr {$loadY + 10.4}]
+proc loadx {l} {return [expr {-2.8 + 4.4 * $l}]}
 for {set l 0} {$l < 10} {incr l} {
-    set cx [expr {$loadX + 0.345 + $rpitch * $l}]
+    set cx [loadx $l]
     device load_$l load $cx $loadY
     if {$l == 0 || $l == 9} {
         rect m1 [expr {$cx - 0.295}] $bottom [expr {$cx + 0.295}] [expr {$loadY + 9.8}]
     }
 }
+set l 1
+foreach x [lsort -real [lmap n {0 1 2 3 4 5 6 7} {busx $n}]] {
+    stub [loadx $l] [expr {$loadY + 9.0}] $loadtap
+    via1 [loadx $l] $loadtap
+    via3 $x $loadtap
+    track m2 $loadtap [expr {min($x, [loadx $l]) - 0.22}] [expr {max($x, [loadx $l]) + 0.22}] 0.1
+    incr l
+}
 set vddY [expr {$loadY - 8.7}]
-rect m1 [expr {$loadX + 0.345 + $rpitch}] [expr {$vddY - 0.3}] [expr {$loadX + 0.345 + 8 * $rpitch}] [expr {$vddY + 0.3}]
-pin vdda m1 [expr {$loadX + 0.345 + 4.5 * $rpitch}] $vddY
+rect m1 [loadx 1] [expr {$vddY - 0.3}] [loadx 8] [expr {$vddY + 0.3}]
+pin vdda m1 [loadx 4] $vddY
 
 # bottom tap and buses
-tapstrip $bottom $left [expr {$loadX + 10 * $rpitch + 0.5}]
+tapstrip $bottom $left $right
 via1 $vssabus [expr {$bottom + 0.31}]
 via2 $vssabus [expr {$bottom + 0.31}]
 bus $vssabus $bottom $top
 bus $vbnbus 0.8 [expr {$top - 1.0}]
-for {set n 0} {$n < 8} {incr n} {
-    bus [busx $n] [expr {[otrack 7] - 0.3}] [expr {[midtrack [expr {($rows - 1) * $unit}] 12] + 0.3}]
+foreach pol {p n} {
+    for {set f 0} {$f < 4} {incr f} {
+        bus [busx [outindex $f $pol]] [expr {$loadtap - 0.2}] [expr {[midtrack [expr {($rows - 1) * $unit}] [drainj $pol]] + 0.2}] m4
+    }
 }
 pin vssa m3 $vssabus [expr {$top / 2}]
 pin vbn m3 $vbnbus [expr {$top / 2}]
