@@ -148,7 +148,7 @@ Folder outputs four times slower than the schematic
    rows and carried 130 fF (fine-signal time constant 1.0 ns at tt). Outputs in ring order on
    narrow tracks gave 68 to 87 fF and 0.65 to 0.77 ns, still over the 0.6 ns budget at three
    corners, and with that core the conversion bench read 10 samples two or three codes towards
-   mid-scale at ss_cold. Each pair is now one compact ABBA group, the four folders' groups
+   mid-scale at ss_cold, against 3 with the schematic core in the same tree. Each pair is now one compact ABBA group, the four folders' groups
    stand side by side in every row, and each output has one m4 bus up the height at the edge
    of its group, with groups 1 and 3 flipped so that neighbouring buses carry outputs 45° apart
    on the ring: 30 to 34 fF and 0.44 to 0.57 ns.
