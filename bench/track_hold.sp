@@ -1,5 +1,9 @@
 track-and-hold pair with its preamplifier load
 .include ../spice/track_hold.spice
+.include ../spice/clock_gen.spice
+.include ../spice/bias.spice
+.include ../spice/ladder.spice
+.include ../spice/preamp.spice
 
 .param cm=1.2
 .param amp=0.4
@@ -12,54 +16,108 @@ vdd vdda 0 {vdd}
 * inputs through 50 ohm
 vinp srcp 0 dc {cm + vlevel/2} ac {ac_side} sin({cm + vlevel/2} {amp/2} {fin})
 vinn srcn 0 dc {cm - vlevel/2} sin({cm - vlevel/2} {-amp/2} {fin})
-rsp srcp inp 50
-rsn srcn inn 50
+rsp seqp inp 50
+rsn seqn inn 50
 
-* phases from the bench, track held high unless the pedestal run pulses it
-.param thold=1
-vtrack track_src 0 dc {vdd} pulse({vdd} 0 {thold} 100p 100p 1 2)
-vtrackb trackb_src 0 dc 0 pulse(0 {vdd} {thold} 100p 100p 1 2)
-rtr track_src track 10
-rtrb trackb_src track_b 10
+* mid-code levels near full scale in alternating order, each changed 1.2 ns
+* after the clock edge that samples the one before, as in the converter
+.param alternate=0
+bseqp seqp srcp v={alternate * v(vseq) / 2}
+bseqn seqn srcn v={-alternate * v(vseq) / 2}
+bseq vseq 0 v={pwl(time,
++ 0n, -0.34375, 16.2n, -0.34375, 16.3n, 0.34375, 26.2n, 0.34375,
++ 26.3n, -0.35625, 36.2n, -0.35625, 36.3n, 0.35625, 46.2n, 0.35625,
++ 46.3n, -0.34375, 56.2n, -0.34375, 56.3n, 0.34375, 100n, 0.34375)}
+
+* clock generator on the bench clock
+* The switches and their dummies take opposite phases, so the held value
+* depends on the skew between track and track_b. The real final drivers set it,
+* and pdcg parks both phases in track for the bandwidth and lag runs.
+.param pdcg=0 tfirst=5n period=10n
+vclk clk_src 0 pulse(0 {vdd} {tfirst} 100p 100p {period/2 - 100p} {period})
+rclk clk_src clk 50
+vpdcg pdcg 0 {pdcg*vdd}
+
+* done inputs rise 1 ns after clk falls and fall once the next hold has begun
+vdone done_src 0 pulse(0 {vdd} {tfirst + period/2 + 1n} 100p 100p 4.7n {period})
+rd0 done_src done0 2k
+rd1 done_src done1 2k
+rd2 done_src done2 2k
+rd3 done_src done3 2k
+rd4 done_src done4 2k
+rd5 done_src done5 2k
+rd6 done_src done6 2k
+rd7 done_src done7 2k
+rd8 done_src done8 2k
+rd9 done_src done9 2k
+rd10 done_src done10 2k
+rd11 done_src done11 2k
+rd12 done_src done12 2k
+rd13 done_src done13 2k
+rd14 done_src done14 2k
+rd15 done_src done15 2k
+rd16 done_src done16 2k
+rd17 done_src done17 2k
+rd18 done_src done18 2k
+rd19 done_src done19 2k
+rd20 done_src done20 2k
+xclock clk pdcg done0 done1 done2 done3 done4 done5 done6 done7 done8 done9 done10
++ done11 done12 done13 done14 done15 done16 done17 done18 done19 done20
++ track track_b latch clk_enc vdda 0 clock_gen
+clatch latch 0 200f
+cclk_enc clk_enc 0 30f
 
 xthp inp outp track track_b vdda 0 track_hold
 xthn inn outn track track_b vdda 0 track_hold
 
-* preamplifier input pairs, each against a tap, one unit tail each
-ibias vdda vbn 10u
-xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vtap0 tap0 0 0.95
-vtap1 tap1 0 1.033
-vtap2 tap2 0 1.117
-vtap3 tap3 0 1.2
-vtap4 tap4 0 1.283
-vtap5 tap5 0 1.367
-vtap6 tap6 0 1.45
-.subckt preamp_load in tap vbn vdda vssa
-xin vdda in tail vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
-xref vdda tap tail vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
-xtail tail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8
-.ends preamp_load
-xlp0 outp tap0 vbn vdda 0 preamp_load
-xlp1 outp tap1 vbn vdda 0 preamp_load
-xlp2 outp tap2 vbn vdda 0 preamp_load
-xlp3 outp tap3 vbn vdda 0 preamp_load
-xlp4 outp tap4 vbn vdda 0 preamp_load
-xlp5 outp tap5 vbn vdda 0 preamp_load
-xlp6 outp tap6 vbn vdda 0 preamp_load
-xln0 outn tap0 vbn vdda 0 preamp_load
-xln1 outn tap1 vbn vdda 0 preamp_load
-xln2 outn tap2 vbn vdda 0 preamp_load
-xln3 outn tap3 vbn vdda 0 preamp_load
-xln4 outn tap4 vbn vdda 0 preamp_load
-xln5 outn tap5 vbn vdda 0 preamp_load
-xln6 outn tap6 vbn vdda 0 preamp_load
+* the 28 preamplifiers on the ladder, with their bias
+vpd pd 0 0
+vrefp refp_src 0 1.6
+rrefp refp_src refp 20
+vrefn refn_src 0 0.8
+rrefn refn_src refn 20
+crefp refp 0 100p
+crefn refn 0 100p
+xbias pd vbn vdda 0 bias
+xladder refp refn pd t2 t4 t6 t8 t10 t12 t14 t16 t18 t20 t22 t24 t26 t28 t30 t32 t34 t36 t38 t40 t42 t44 t46 t48 t50 t52 t54 t56 t58 t60 t62 vdda ladder
+xpreamp0 outp outn t8 t56 p0p p0n vbn vdda 0 preamp
+xpreamp1 outp outn t10 t54 p1p p1n vbn vdda 0 preamp
+xpreamp2 outp outn t12 t52 p2p p2n vbn vdda 0 preamp
+xpreamp3 outp outn t14 t50 p3p p3n vbn vdda 0 preamp
+xpreamp4 outp outn t16 t48 p4p p4n vbn vdda 0 preamp
+xpreamp5 outp outn t18 t46 p5p p5n vbn vdda 0 preamp
+xpreamp6 outp outn t20 t44 p6p p6n vbn vdda 0 preamp
+xpreamp7 outp outn t22 t42 p7p p7n vbn vdda 0 preamp
+xpreamp8 outp outn t24 t40 p8p p8n vbn vdda 0 preamp
+xpreamp9 outp outn t26 t38 p9p p9n vbn vdda 0 preamp
+xpreamp10 outp outn t28 t36 p10p p10n vbn vdda 0 preamp
+xpreamp11 outp outn t30 t34 p11p p11n vbn vdda 0 preamp
+xpreamp12 outp outn t32 t32 p12p p12n vbn vdda 0 preamp
+xpreamp13 outp outn t34 t30 p13p p13n vbn vdda 0 preamp
+xpreamp14 outp outn t36 t28 p14p p14n vbn vdda 0 preamp
+xpreamp15 outp outn t38 t26 p15p p15n vbn vdda 0 preamp
+xpreamp16 outp outn t40 t24 p16p p16n vbn vdda 0 preamp
+xpreamp17 outp outn t42 t22 p17p p17n vbn vdda 0 preamp
+xpreamp18 outp outn t44 t20 p18p p18n vbn vdda 0 preamp
+xpreamp19 outp outn t46 t18 p19p p19n vbn vdda 0 preamp
+xpreamp20 outp outn t48 t16 p20p p20n vbn vdda 0 preamp
+xpreamp21 outp outn t50 t14 p21p p21n vbn vdda 0 preamp
+xpreamp22 outp outn t52 t12 p22p p22n vbn vdda 0 preamp
+xpreamp23 outp outn t54 t10 p23p p23n vbn vdda 0 preamp
+xpreamp24 outp outn t56 t8 p24p p24n vbn vdda 0 preamp
+xpreamp25 outp outn t58 t6 p25p p25n vbn vdda 0 preamp
+xpreamp26 outp outn t60 t4 p26p p26n vbn vdda 0 preamp
+xpreamp27 outp outn t62 t2 p27p p27n vbn vdda 0 preamp
 
 .control
-save srcp srcn outp outn
+save srcp srcn seqp seqn outp outn track vdda
 
 * bandwidth in track, one side, over the input range
+alterparam pdcg = 1
 let missing = 0
+let gain_sum = 0
+let gain_first = 0
+let dc_gain = 0
 let bw_min = 1e12
 foreach level 0.95 1.2 1.45
   alterparam cm = $level
@@ -124,7 +182,7 @@ let lag_ps = lag_max * 1e12
 let ped_max = 0
 let side_max = 0
 alterparam amp = 0
-alterparam thold = 5n
+alterparam pdcg = 0
 foreach vl -0.4 -0.2 0 0.2 0.4
   alterparam cm = 1.2
   alterparam vlevel = $vl
@@ -148,11 +206,51 @@ end
 let pedestal_mv = ped_max * 1e3
 let pedestal_side_mv = side_max * 1e3
 
+* DC gain in alternating order, held differential against input differential
+* over pairs of neighbouring samples, read 4 ns after the hold edge
+alterparam cm = 1.2
+alterparam vlevel = 0
+alterparam alternate = 1
+reset
+tran 5p 72n 0 10p
+meas tran supply find v(vdda) at=1n
+let half = supply / 2
+let vdi = v(seqp) - v(seqn)
+let vdo = v(outp) - v(outn)
+let index = 1
+while index <= 6
+  let edge = 5n + index * 10n
+  let thold = 0
+  meas tran thold when v(track)=$&half fall=1 td=$&edge
+  if thold = 0
+    let missing = 1
+  end
+  let tread = thold + 4n
+  let tin = edge - 1n
+  meas tran vheld find vdo at=$&tread
+  meas tran vinput find vdi at=$&tin
+  if index > 1
+    let step_gain = (vheld - vheld_last) / (vinput - vinput_last)
+    if index = 2
+      let gain_first = step_gain
+    else
+      let gain_sum = gain_sum + step_gain
+    end
+  end
+  let vheld_last = vheld
+  let vinput_last = vinput
+  let index = index + 1
+end
+let dc_gain = gain_sum / 4
+destroy
+
 * a failed measurement leaves its figures unprinted
 if missing = 0
   echo "bw_ghz = $&bw_ghz"
   echo "lag_ps = $&lag_ps"
   echo "lag_spread_ps = $&lag_spread_ps"
+  echo "dc_gain = $&dc_gain"
+  echo "dc_gain_first = $&gain_first"
 end
 echo "pedestal_mv = $&pedestal_mv"
 echo "pedestal_side_mv = $&pedestal_side_mv"

@@ -69,6 +69,30 @@ Broken start-up copy still passed
    sign-off command simulated the project's own cell in its place. A copy under test must carry
    a name of its own.
 
+Ladder LSB 1.5 to 1.8 % short
+   The 40 µm power-down PMOS at refp was 90 to 106 Ω in series with the 20 Ω reference pins.
+   It is now 160 µm, 23 to 27 Ω, and leaks 8 nA from refp in power-down at ss, 100 C.
+
+Held value 1 to 2 % low
+   The PMOS switch and its dummy switch on opposite phases, so the charge left on the hold
+   node depends on the skew between track and track_b. The held gain moves 0.15 to 0.3 % per
+   ps of skew and differs by corner even at zero skew. The PMOS dummy was trimmed below half
+   size against the real clock generator, which leaves the gain between 0.991 (ss_cold) and
+   1.008 (tt). The rest needs matched driver edges.
+
+Lumped preamp load hid the held-value loss
+   The track-and-hold bench's ideal, simultaneous phases and lumped preamp gates gave a held
+   value 1.5 % high. The bench now clocks the pair with the clock generator into the 28
+   preamplifiers on the ladder.
+
+Wider NMOS switch lowered the bandwidth
+   At W=60 the NMOS switch is nearly off at ss, 0 C and only added capacitance: 0.90 GHz
+   against 0.96. Only the PMOS width helps there.
+
+Bench figures lost after destroy
+   Vectors made with ``let`` inside a transient plot were deleted with it. They are now created
+   before the first analysis.
+
 T/H bandwidth 0.93 GHz at ss_cold
    The preamplifier input devices grew from W=4 to W=8 for tail headroom, which doubled the
    gates on each hold node. Widening the switch and its dummies by 1.6 times (PMOS W=160,

@@ -1,7 +1,9 @@
 .subckt ladder refp refn pd t2 t4 t6 t8 t10 t12 t14 t16 t18 t20 t22 t24 t26 t28 t30 t32 t34 t36 t38 t40 t42 t44 t46 t48 t50 t52 t54 t56 t58 t60 t62 vdda
 
 * power-down switch
-xswitch t64 pd refp vdda sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Regular Vt, because in power-down at 1.62 V the gate sits only 20 mV above
+* refp and a low-Vt device would leak. W=160 gives 22.6 to 26.5 ohm over corners.
+xswitch t64 pd refp vdda sky130_fd_pr__pfet_01v8 w=160 l=0.15 ad=46.4 as=46.4 pd=320.6 ps=320.6
 
 * string of 64 units, 130 ohm each at tt, 94 uA from the 0.8 V reference
 * The block has no vssa pin, so the string sits over an nwell tied to vdda and
