@@ -39,7 +39,7 @@ crossed:
 	done
 
 mc:
-	$(SIM) thresholds --corner ss_cold --samples 30 --out build/mc
+	$(SIM) thresholds --corner ss_cold --samples 30 --at vcm=1.2 --out build/mc
 	tclsh scripts/mc_report.tcl build/mc
 
 logic:

@@ -8,15 +8,18 @@ niata-fold power-down current
 
 .param vcm=1.2 period=10n tfirst=5n
 
-* asleep throughout with the clock running
+* converting, then asleep from 52 ns with the clock running
+* The run enters power-down from operation, because from an operating point
+* the clock gate's latches can start set and pass the first clocks.
 vvd vd_src 0 0.10625
-vpd pd 0 {vdd}
+vpd pd_src 0 pwl(0 0 52n 0 52.1n {vdd})
+rpd pd_src pd 100
 
 .control
 save vsupa#branch vsupd#branch
-tran 100p 255n
-meas tran isupa avg vsupa#branch from=55n to=255n
-meas tran isupd avg vsupd#branch from=55n to=255n
+tran 100p 355n
+meas tran isupa avg vsupa#branch from=155n to=355n
+meas tran isupd avg vsupd#branch from=155n to=355n
 let i_pd_ua = -(isupa + isupd) * 1e6
 echo "i_pd_ua = $&i_pd_ua"
 .endc
