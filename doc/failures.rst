@@ -240,3 +240,18 @@ Runt clock after pd release
    107 ns while clk is high, saw a first encoder clock pulse of 2.39 ns at tt (``signoff sim``
    of the wake bench on the schematic, row ``gated_clock_pulse``). The gate now takes pd
    through a latch that is transparent while clk is low.
+
+Two codes towards mid-scale at ss_cold, with the aperture delay taken out
+   With the ideal taken at the effective sampling instant, tt and ss_hot read no sample more
+   than one code off, but ss_cold still read 3 tone samples two codes off on the schematic core
+   (``signoff sim`` of the conversion bench), and 1 and 2 at 1.15 V and 1.25 V of input common
+   mode with the drawn core (``make conv_common_mode``). Each such sample lies about 13 mV
+   towards the sample before it, which was 0.5 V away on the other side, so the converter
+   remembers about 2.6 % of the previous sample there. The track-and-hold bench with the
+   clock generator and the real preamplifiers holds 0.9907 of its input in alternating order at
+   ss_cold, and a scratch front end with the core and comparators attached lost about 0.9 %
+   more, depending on the previous sample. A likely path, not yet shown by a run, is the
+   preamplifier outputs still settling at the hold edge after a 2.8 ns track phase and coupling
+   through the input devices' gate-drain capacitance into the floating hold nodes. Not fixed
+   yet, and listed in ``signoff/pending``.
+
