@@ -91,6 +91,8 @@ foreach job $jobs {
     set log [slurp [file join $folder run.log]]
     if {[regexp -line {^(Error|ERROR|Fatal).*$|^.*simulation\(s\) aborted.*$|^.*failed!.*$} $log problem]} {
         lappend failed "segment $segment: $problem"
+    } elseif {![file exists [file join $folder samples.txt]]} {
+        lappend failed "segment $segment: ngspice ended without writing samples.txt (killed or crashed), see [file join $folder run.log]"
     }
 }
 if {[llength $failed]} {
