@@ -212,6 +212,13 @@ Conversion bench timed out
    Run beside the other benches on eight cores, the conversion bench passed the sign-off
    command's 30-minute limit. The whole-converter benches now have 90 minutes.
 
+A conversion segment killed for memory
+   Each whole-converter ngspice run holds about 1 GB. With the conversion bench in four
+   segments at each of four corners beside the ramp, wake-up and power benches, a clean-clone
+   sign-off run ran the machine's 24 GB out and the kernel killed one ss_hot segment, whose
+   log then held only its first line. The conversion bench now runs in two segments, and the
+   segment script names a segment that ended without its samples.
+
 Offset search of 175 s in the threshold bench
    Each step changed the inputs with ``alterparam`` and ``reset``, which parses the kit's models
    again, and started from a new operating point. The inputs are now altered at stops between
@@ -250,8 +257,10 @@ Two codes towards mid-scale at ss_cold, with the aperture delay taken out
    remembers about 2.6 % of the previous sample there. The track-and-hold bench with the
    clock generator and the real preamplifiers holds 0.9907 of its input in alternating order at
    ss_cold, and a scratch front end with the core and comparators attached lost about 0.9 %
-   more, depending on the previous sample. A likely path, not yet shown by a run, is the
-   preamplifier outputs still settling at the hold edge after a 2.8 ns track phase and coupling
-   through the input devices' gate-drain capacitance into the floating hold nodes. Not fixed
-   yet, and listed in ``signoff/pending``.
+   more, depending on the previous sample. Two paths are likely, and neither is shown by a
+   run yet: the front end's own settling, whose whole path was measured at 1.42 to 1.48 ns at
+   ss_hot against the 0.6 ns a stage budget (``doc/frontend.rst``), and the preamplifier outputs
+   still settling at the hold edge after a 2.8 ns track phase, coupling through the input
+   devices' gate-drain capacitance into the floating hold nodes. Not fixed yet, and listed in
+   ``signoff/pending``.
 

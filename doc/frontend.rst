@@ -14,8 +14,9 @@ Blocks
      - devices
      - reason
    * - ladder
-     - 64 res_high_po_5p73 units of l=1 (about 130 Ω), PMOS switch W=40 L=0.15 at refp
-     - about 95 µA at 0.8 V; a 20 µm switch dropped 19 mV and shrank the LSB by 3.5 %
+     - 64 res_high_po_5p73 units of l=1 (about 130 Ω), PMOS switch W=160 L=0.15 at refp
+     - about 95 µA at 0.8 V; the switch is 23 to 27 Ω, where 20 µm dropped 19 mV and 40 µm
+       left the LSB 1.5 to 1.8 % short
    * - preamp
      - pairs of nfet_01v8 W=8 L=0.5, two 10 µA units each, 15.1 kΩ res_high_po_0p69 loads
        under a shared 2.5 kΩ resistor
@@ -108,9 +109,11 @@ bench, without comparator offsets, at an input common mode of 1.2 V.
      - 1.277 V
 
 At input common modes of 1.15 V and 1.25 V the least gain is 1.57 and 1.52 at ss_cold, and DNL
-stays under 0.07 LSB. The LSB is about 2 % short of 12.5 mV because of the two 20 to 50 Ω
-reference source resistances and the power-down switch, a gain error that the endpoint INL does
-not see.
+stays under 0.07 LSB. The table above is the first cut's, with a 40 µm ladder switch and 50 Ω
+reference sources in the bench, so its LSB is about 2 % short of 12.5 mV. With the 160 µm
+switch and 20 Ω sources the step is 12.41 to 12.45 mV at the four corners (``signoff sim`` of
+the threshold bench), and it moves with the input common mode, to 12.53 mV at 1.15 V and
+12.33 mV at 1.25 V at tt.
 
 Open points
 -----------
