@@ -214,7 +214,8 @@ Conversion bench timed out
 
 A conversion segment killed for memory
    Each whole-converter ngspice run holds about 1 GB. With the conversion bench in four
-   segments at each of four corners beside the ramp, wake-up and power benches, a clean-clone
+   segments at each of four corners beside the ramp, wake-up and power benches, and with the
+   crossed-corner and common-mode runs started by hand on the same machine, a clean-clone
    sign-off run ran the machine's 24 GB out and the kernel killed one ss_hot segment, whose
    log then held only its first line. The conversion bench now runs in two segments, and the
    segment script names a segment that ended without its samples.
