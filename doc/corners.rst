@@ -134,6 +134,30 @@ Results
      - 0.055
      - 0.048
      - 0.057
+   * - track-and-hold: bandwidth, GHz
+     - 1.032
+     - 1.066
+     - 1.367
+     - 1.871
+     - 1.683
+   * - tracking-lag spread, ps
+     - 26.72
+     - 22.90
+     - 13.17
+     - 8.39
+     - 10.53
+   * - held gain in alternating order
+     - 0.9864
+     - 0.9946
+     - 1.0306
+     - 1.0174
+     - 1.0171
+   * - pedestal, mV
+     - 5.59
+     - 1.92
+     - 12.58
+     - 8.64
+     - 7.80
    * - bias: started
      - 1
      - 1
@@ -160,5 +184,10 @@ The low-value passives raise the bias current by a third at slow process (2037 Â
 end against 1374 ÂµA at ss_cold), which leaves the end preamplifier tails at 0.257 V, just above
 the 0.25 V budget. Every threshold figure holds.
 
-The track-and-hold bench did not finish at any crossing within the command's 30 minutes,
-because the five corners ran beside a whole sign-off run. It has to be run again.
+The track-and-hold's held gain in alternating order reaches 1.0306 at ff_lowvdd_hot, with a
+12.6 mV pedestal, and 0.9864 at ss_lowrc_cold, both further outside the row ``hold_gain``
+(0.990 to 1.0019) than any locked corner. Fast devices at low supply move the balance of
+charge between the switch and its dummy most. The lag spread at ss_lowrc_cold (26.72 ps) is
+the same miss as at ss_cold. Both rows are listed in ``signoff/pending``. The track-and-hold
+bench was run again on its own for these figures, because its first runs at the crossings did
+not finish within the command's 30 minutes beside a whole sign-off run.
