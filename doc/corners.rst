@@ -186,8 +186,7 @@ the 0.25 V budget. Every threshold figure holds.
 
 The track-and-hold's held gain in alternating order reaches 1.0306 at ff_lowvdd_hot, with a
 12.6 mV pedestal, and 0.9864 at ss_lowrc_cold, both further outside the row ``hold_gain``
-(0.990 to 1.0019) than any locked corner. Fast devices at low supply move the balance of
-charge between the switch and its dummy most. The lag spread at ss_lowrc_cold (26.72 ps) is
+(0.990 to 1.0019) than any locked corner. The lag spread at ss_lowrc_cold (26.72 ps) is
 the same miss as at ss_cold. Both rows are listed in ``signoff/pending``. The track-and-hold
 bench was run again on its own for these figures, because its first runs at the crossings did
 not finish within the command's 30 minutes beside a whole sign-off run.

@@ -23,57 +23,99 @@ comparators flag inputs beyond full scale. The code appears on `dout` two clocks
 
 ## Results
 
-Every figure below comes from the schematic, because no block is drawn yet. Unless a line says
-otherwise, each was made by the first whole sign-off run of this design (`signoff run
-signoff/niata-fold.toml`, as `make test` runs it), and the worst value over the row's corners is
-given. Rows not met yet and parts not built yet are listed in `signoff/pending`, which CI prints.
+The folding core (four folders and the interpolation ring) is drawn, and every bench that
+contains it simulates its extracted netlist (capacitance only). The other blocks are
+simulated as schematics with estimated wire loads. Unless a line says otherwise, every figure
+below was made by the sign-off run of a clean clone (`make test`, which runs
+`signoff run signoff/core.toml` and `signoff run signoff/niata-fold.toml`), and the worst value
+over the row's corners is given. Rows not met yet and parts not built yet are listed in
+`signoff/pending`, which CI prints.
 
 | row | limit | result | corner | source |
 |---|---|---|---|---|
-| typ_ramp, codes never seen in the 128-sample ramp | 0 | 0 | tt | schematic |
-| conversion, samples more than one code off | 0 | not measured: the run passed the bench's time limit | every | schematic |
-| dnl | 0.6 LSB | 0.085 LSB | worst of four | schematic, core not drawn |
-| no_missing_code | 0 | 0 | every | schematic, core not drawn |
-| inl, endpoint line | 0.75 LSB | 0.151 LSB | worst of four | schematic, core not drawn |
-| mc_yield, samples free of missing codes | 28 of 30 | 30 of 30 | ss_cold | schematic |
-| wake | 200 ns | 53 ns | worst of four | schematic |
-| pd_current | 5 µA | 0.070 µA, encoder excluded | ff_hot | schematic |
+| typ_ramp, codes never seen in the 128-sample ramp | 0 | @TYP@ | tt | extracted core |
+| conversion, samples more than one code off | 0 | @CONV@ | @CONVCORNER@ | extracted core |
+| dnl | 0.6 LSB | 0.086 LSB | ss_cold | extracted core |
+| no_missing_code | 0 | 0 | every | extracted core |
+| inl, endpoint line | 0.75 LSB | 0.152 LSB | ss_cold | extracted core |
+| mc_yield, samples free of missing codes | 28 of 30 | 30 of 30 | ss_cold | extracted core |
+| wake | 200 ns | 48 ns | ss_cold, ss_hot | extracted core |
+| pd_current | 5 µA | 0.62 µA, encoder excluded | ff_hot | extracted core |
 | bias_startup | started | started | every | schematic |
-| power | 7 mW | 4.89 mW, encoder excluded (`signoff sim` of the power bench) | tt | schematic |
+| power | 7 mW | 4.99 mW, encoder excluded | tt | extracted core |
 | sndr, model_agreement | 33 dB, 0.25 LSB | not built | | model |
 | encoder_reset, unknown outputs | 0 | 0 | Icarus | RTL |
 | encoder_bench, encoder flow rows | | not built | | |
-| dnl_stretch | 0.4 LSB | 0.085 LSB, met | worst of four | schematic |
+| dnl_stretch | 0.4 LSB | 0.086 LSB, met | ss_cold | extracted core |
 
 The project adds rows of its own from the block budgets and the design review.
 
 | row | limit | result | corner | source |
 |---|---|---|---|---|
-| hold_bandwidth | 1 GHz | 0.934 GHz, missed | ss_cold | schematic |
-| hold_lag_spread | 25 ps | 28.8 ps, missed | ss_cold | schematic |
-| track_width | 2.5 ns | not measured, it comes from the conversion run | every | schematic |
-| comparator_decision, 2 mV | 1000 ps | 897 ps | ss_hot | schematic |
+| hold_bandwidth | 1 GHz | 1.020 GHz | ss_cold | schematic |
+| hold_lag_spread | 25 ps | 26.87 ps, missed | ss_cold | schematic |
+| ladder_lsb, average threshold step | 12.40 to 12.50 mV | 12.414 to 12.440 mV | every | extracted core |
+| hold_gain, held over input in alternating order | 0.990 to 1.0019 | 0.9907 to 1.0157, missed at tt and ff_hot | every | schematic |
+| track_width | 2.5 ns | @TRACK@ | @TRACKCORNER@ | extracted core |
+| gated_clock_pulse, after pd release while clk is high | 4 ns | 4.94 ns | ss_cold | extracted core |
+| comparator_decision, 2 mV | 1000 ps | 1276.7 ps at ss_cold, missed; 897 ps at ss_hot | ss_cold, ss_hot | schematic |
 | comparator_noise, an estimate from .noise | 500 µV | 401 µV | ss_hot | schematic |
-| dnl_common_mode, at 1.15 V and 1.25 V | 0.6 LSB | 0.067 LSB (`signoff sim`, ss_cold only) | ss_cold | schematic |
-| missing_codes_common_mode | 0 | 0 (`signoff sim`, ss_cold only) | ss_cold | schematic |
+| dnl_common_mode, at 1.15 V and 1.25 V | 0.6 LSB | 0.065 LSB | ss_cold | extracted core |
+| missing_codes_common_mode | 0 | 0 | every | extracted core |
 | encoder_cosim, code errors through the bridges | 0 | 0 | tt | RTL in d_cosim |
+| core: fine_gain, least fine-signal slope | 1.5 | 1.706 | ff_hot | extracted |
+| core: fine_tau, slowest fine signal | 0.6 ns | 0.567 ns | ss_hot | extracted |
+| core: DRC, LVS | 0 errors, match | 0 errors, match | | drawn core |
 
-With the kit's mismatch (the 30 samples at ss_cold), DNL reaches 0.87 LSB and INL 1.69 LSB.
-No missing code appeared, but the INL row would not hold under mismatch, which the
-specification judges at the nominal corners only.
+The drawn core is 7,013 µm² (`core.area_um2`) with 556 fF of extracted wiring capacitance
+(`core.wiring_fF`), about 32 fF on each folder output. Its picture is `doc/core_layout.png`,
+made by `make layout_png`.
 
-A wider T/H switch met both T/H rows (1.04 GHz and 21.5 ps at ss_cold) and gave track phases of
-at least 2.84 ns, but the ramp then skipped code 11 and the conversion bench read 2 of 42 samples
-at tt, and 6 at ss_hot, 2 codes off on the 49 MHz tone. That switch was set aside, as
-`doc/failures.rst` records. The conversion and track-width rows have not yet finished a run with
-the present switch.
+### Aperture delay and gain
+
+The conversion bench judges each sample against the input at its effective sampling instant:
+the end of the track phase less the aperture delay, which the same run fits from the hold nodes
+against the input over the last 1.2 ns of every track phase. The aperture delay through the
+bench's 50 Ω sources is @APERTURE@.
+
+The full-scale gain has two parts of opposite sign. The ladder's average step is 0.5 to 0.7 %
+short of 12.5 mV, because of the two 20 Ω reference pins and the 23 to 27 Ω power-down switch,
+which raises the converter's gain. The track-and-hold holds 0.9907 (ss_cold) to 1.0157
+(ff_hot) of its input in alternating order, set by the skew between the track and track_b
+edges. At tt and ff_hot the product is above the 1 % budget, and the row `hold_gain` is listed.
+The step also moves with the input common mode, to 12.53 mV at 1.15 V and 12.33 mV at 1.25 V at
+tt (`signoff sim` of the threshold bench).
+
+### Open points
+
+At ss_cold the conversion bench still reads tone samples two codes towards mid-scale, about
+13 mV towards the previous sample when that lay 0.5 V the other way, after the aperture delay
+is taken out. The same miss appears at the input common-mode limits (`make
+conv_common_mode`: 1 sample at 1.15 V and 2 at 1.25 V at ss_cold, with the drawn core; ss_hot
+was not run). The comparator decides in 1.28 ns at 2 mV at ss_cold, found at the crossed
+corners (`doc/corners.rst`). The track-and-hold's lag spread and held gain miss their rows as
+above. Each is listed in `signoff/pending` and described in `doc/failures.rst`.
+
+### Mismatch
+
+Over the 30 mismatch samples of the threshold bench at ss_cold (the mc_yield run of the same
+sign-off run, read by `tclsh scripts/mc_report.tcl build/signoff/niata-fold`), no sample had a
+missing code. The front-end current ran from 1320.5 to 1432.7 µA (median 1377.3), and the least
+fine-signal gain from 1.430 to 1.732 (median 1.584).
+
+| figure | nominal, ss_cold | median of 30 | worst of 30 |
+|---|---|---|---|
+| max \|DNL\| | 0.086 LSB | 0.469 LSB | 0.716 LSB |
+| max \|INL\| | 0.152 LSB | 0.960 LSB | 1.856 LSB |
+| least threshold step | | 7.85 mV | 5.63 mV |
+
+The INL row would not hold under mismatch. The specification judges DNL and INL at the nominal
+corners only.
 
 The sign-off verdict is `SIGNOFF OPEN` when everything that fails is listed in
-`signoff/pending`. The
-rows that need the behavioural model (SNDR, agreement, the encoder bench around the model) and
-the encoder's OpenROAD flow are not built, and the DNL, INL and missing-code rows are judged on
-the schematic because the folding core is not drawn yet. The power-down and power figures leave
-out the encoder, which runs as cosimulated logic and draws nothing from vddd.
+`signoff/pending`. The rows that need the behavioural model (SNDR, agreement, the encoder bench
+around the model) and the encoder's OpenROAD flow are not built. The power-down and power
+figures leave out the encoder, which runs as cosimulated logic and draws nothing from vddd.
 
 ## Pins
 
@@ -93,9 +135,13 @@ gain only within the common-mode range above.
 
 ## Wake-up
 
-pd is released asynchronously. The bias settles within 80 ns at every corner, the encoder masks
-the first three captures, and the host discards 20 clocks after pd falls. Until then `dout` may
-show codes far from the input (a code of 63 with ovr was seen at ss_cold).
+pd is released asynchronously. The clock gate takes pd through a latch that is transparent
+while clk is low, so a release during a high phase of clk waits for the next whole high phase,
+and entering power-down never cuts a phase short. The bias settles within 75 ns at every
+corner with the converter's 168 tail gates (start-up bench), the encoder masks the first three
+captures, and the host discards 20 clocks after pd falls. Until then `dout` may show codes far
+from the input. If the clock is stopped while pd is high, the comparators stay in their last
+decision rather than in reset.
 
 ## Use
 
@@ -103,11 +149,16 @@ show codes far from the input (a code of 63 with ovr was seen at ss_cold).
     make test    # measurement tests and the whole sign-off, as CI runs it
 
 Other targets: `make conv`, `make thresholds`, `make wake`, `make pd`, `make power`,
-`make startup` (one bench at typical) and `make mc` (30 mismatch samples of the threshold bench at
-1.62 V, slow, 0 C, printing each sample's thresholds).
+`make startup` (one bench at typical), `make mc` (30 mismatch samples of the threshold bench at
+1.62 V, slow, 0 C, printing each sample's thresholds and the spread of current, gain, DNL, INL
+and least step), `make conv_common_mode` (the conversion bench at 1.15 V and 1.25 V of input
+common mode at ss_cold and ss_hot), `make crossed` (block benches at the crossed corners of
+`doc/corners.rst`), `make layout` (the core's layout, then DRC, LVS, extraction and its row) and
+`make layout_png`.
 
 The project needs the tools of this machine image: ngspice 45 with d_cosim, Verilator, Icarus
-Verilog, Tcl 8.6 and the SKY130 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off
+Verilog, Tcl 8.6, Magic, Netgen, KLayout (with its Python module for the picture) and the
+SKY130 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off
 command installed on the machine, which runs every bench at the typical, slow and fast corners and
 holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
@@ -117,9 +168,10 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 | folder | contents |
 |---|---|
 | spice/ | one subcircuit a file, with `core.spice` and `niata_fold.spice` as the levels above |
+| layout/ | the Magic script that draws the folding core, and the script for its picture |
 | rtl/ | the encoder and its cosimulation wrapper |
 | bench/ | ngspice decks, one a bench, and the shared fixture |
 | scripts/ | measurements in Tcl, the cosimulation build |
-| signoff/ | the sign-off configuration, its locked limits and the pending list |
+| signoff/ | the sign-off configurations (the converter, the drawn core), the locked limits and the pending list |
 | tests/ | tests of the measurements, encoder testbenches, planted faults, test cases |
-| doc/ | design review, design failures, CPU times and block notes |
+| doc/ | design review, design failures, crossed corners, CPU times, block notes and the core's picture |
