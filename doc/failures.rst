@@ -76,9 +76,15 @@ Ladder LSB 1.5 to 1.8 % short
 Held value 1 to 2 % low
    The PMOS switch and its dummy switch on opposite phases, so the charge left on the hold
    node depends on the skew between track and track_b. The held gain moves 0.15 to 0.3 % per
-   ps of skew and differs by corner even at zero skew. The PMOS dummy was trimmed below half
-   size against the real clock generator, which leaves the gain between 0.991 (ss_cold) and
-   1.008 (tt). The rest needs matched driver edges.
+   ps of skew and differs by corner even at zero skew. A PMOS dummy trimmed below half size
+   (58 µm for a 120 µm switch) gave 0.991 (ss_cold) to 1.016 (ff_hot) in a clean-clone
+   sign-off run, but see the next note. Matched driver edges are still needed.
+
+Ramp missed codes with the trimmed dummy
+   With the 58 µm dummy the 128-sample ramp at tt never showed codes 43 and 60 (clean-clone
+   sign-off run), and the first cut's 100/50 switch and dummy with the new ladder missed 3
+   codes (``signoff sim`` of the ramp). A 120 µm switch with a half-size 60 µm dummy showed every
+   code, so the dummy is back at half size.
 
 Lumped preamp load hid the held-value loss
    The track-and-hold bench's ideal, simultaneous phases and lumped preamp gates gave a held
