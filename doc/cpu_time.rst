@@ -1,9 +1,85 @@
 CPU time
 ========
 
-Every run here is one ngspice thread on this project's machine (8 cores), with the kit's
-models as the sign-off command loads them. Times are user CPU unless they are called wall
-time.
+Every run here is one ngspice thread on this project's machine (8 cores, 24 GB), with the
+kit's models as the sign-off command loads them.
+
+Sign-off run
+------------
+
+The table lists every simulation of one clean-clone run of ``.ci/run`` (the second of this
+design, with the conversion bench in two segments), bench by bench, corner by corner, sample by
+sample and fault rerun by fault rerun. Each time is that run's wall time from its deck to the
+last write of its log, under the load of the whole run, so it overstates the CPU time where
+more runs than cores were going. The whole ``.ci/run`` took 44.1 minutes of wall time and 140.6
+minutes of CPU (user and system), with two 128-sample ramp runs started by hand beside it for
+its last 20 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - wall minutes, sum
+     - longest run
+   * - typ (tt, four segments of 32 samples)
+     - 4
+     - 86.3
+     - 21.8
+   * - conv (four corners, two segments of 21 samples)
+     - 8
+     - 140.3
+     - 18.3
+   * - wake (four corners)
+     - 4
+     - 48.2
+     - 12.7
+   * - pd (ff_hot)
+     - 1
+     - 4.0
+     - 4.0
+   * - power (tt)
+     - 1
+     - 9.5
+     - 9.5
+   * - thresholds (four corners, and each at 1.15 V and 1.25 V of common mode)
+     - 12
+     - 36.9
+     - 4.2
+   * - thresholds, mismatch (ss_cold, 30 samples)
+     - 30
+     - 75.6
+     - 5.0
+   * - track_hold (four corners)
+     - 4
+     - 38.0
+     - 11.8
+   * - startup (four corners)
+     - 4
+     - 0.9
+     - 0.3
+   * - comparator (ss_hot), encoder_cosim (tt)
+     - 2
+     - 0.2
+     - 0.2
+   * - fault reversed_table (thresholds, four corners)
+     - 4
+     - 8.6
+     - 2.3
+   * - fault dead_startup (startup, four corners)
+     - 4
+     - 1.7
+     - 0.5
+   * - drawn core: extraction, two benches at four corners, LVS fault
+     - 8
+     - 1.6
+     - 0.3
+
+The whole run is near 45 minutes against the 30 minutes that CI aims at. The longest path is
+a ramp segment (22 minutes) or a conversion segment (18 minutes) started late, and the
+mismatch samples and the track-and-hold bench fill the cores in between. A first clean-clone
+run with the conversion bench in four segments at each corner ran the machine out of memory,
+because each whole-converter run holds about 1 GB (``doc/failures.rst``).
 
 Whole-converter transient
 -------------------------
@@ -35,27 +111,17 @@ every clock.
 With the default abstol, a 12 ns stretch needed 15 iterations a timepoint and 40 s. With
 abstol at 100 pA it needed 3.7 and 9.3 s, so abstol is set for every bench in the sign-off
 configuration. Bypass and the iteration limit are set in the whole-converter decks only, since
-the comparator offset search resolves 62 µV.
+the comparator offset search resolves 62 µV. Every whole-converter deck also sets
+``.options klu``, which ran one such deck of the first cut in 134 s of CPU against 262 s with
+the default solver on the same timepoints, in a timed run made for the review of the first cut. No deck that runs ``.noise`` uses KLU, because KLU breaks it.
 
-The 128-sample ramp would take over an hour in one piece, so it runs as four segments of 32
-samples, each after four settling clocks, in parallel.
+The ramp and the conversion bench run as parallel segments, each after four settling clocks
+with the stimulus that came before it, since in one piece each would take over an hour.
 
 Threshold bench
 ---------------
 
-The threshold bench takes about 70 s at tt: the slow ramp through the front end, and an offset
-search of ten decisions within one transient. An earlier version that changed the search
-inputs with ``alterparam`` and ``reset`` took 175 s, because every reset parses the kit's models
-again and every step needed a new operating point with gmin stepping.
-
-Sign-off run
-------------
-
-The first whole sign-off run on eight cores took 54 minutes of wall time and 244 minutes of CPU,
-of which the specification's benches took 53 minutes. The conversion bench, 48 clocks at each
-of the four corners, passed the command's 30-minute limit there, and run alone at tt it took
-35 minutes of CPU. The four typ segments took about 27 minutes of CPU each, the wake-up bench
-13 to 23 minutes at each corner, and the 30 mismatch samples of the threshold bench about a
-minute each. The sign-off run is therefore about twice the 30 minutes that CI aims at, and the
-whole-converter benches are where time must be found, for example by running the conversion
-bench in parallel segments as the ramp is.
+The threshold bench takes about 70 s at tt when run alone: the slow ramp through the front
+end, and an offset search of ten decisions within one transient. An earlier version that
+changed the search inputs with ``alterparam`` and ``reset`` took 175 s, because every reset
+parses the kit's models again and every step needed a new operating point with gmin stepping.

@@ -256,18 +256,14 @@ Runt clock after pd release
    through a latch that is transparent while clk is low.
 
 Two codes towards mid-scale at ss_cold, with the aperture delay taken out
-   With the ideal taken at the effective sampling instant, tt and ss_hot read no sample more
-   than one code off, but ss_cold still read 3 tone samples two codes off on the schematic core
-   (``signoff sim`` of the conversion bench), and 1 and 2 at 1.15 V and 1.25 V of input common
-   mode with the drawn core (``make conv_common_mode``). Each such sample lies about 13 mV
-   towards the sample before it, which was 0.5 V away on the other side, so the converter
-   remembers about 2.6 % of the previous sample there. The track-and-hold bench with the
-   clock generator and the real preamplifiers holds 0.9907 of its input in alternating order at
-   ss_cold, and a scratch front end with the core and comparators attached lost about 0.9 %
-   more, depending on the previous sample. Two paths are likely, and neither is shown by a
-   run yet: the front end's own settling, whose whole path was measured at 1.42 to 1.48 ns at
-   ss_hot against the 0.6 ns a stage budget (``doc/frontend.rst``), and the preamplifier outputs
-   still settling at the hold edge after a 2.8 ns track phase, coupling through the input
-   devices' gate-drain capacitance into the floating hold nodes. Not fixed yet, and listed in
-   ``signoff/pending``.
-
+   With the ideal taken at the effective sampling instant, tt and ff_hot read no sample more
+   than one code off, but ss_cold still read tone samples two codes towards mid-scale, and so
+   did ss_hot once. A copy of the conversion deck that also printed the held differential
+   0.3 ns and 4 ns after each hold edge (``signoff sim`` at ss_cold, half-size T/H dummy) read
+   4 such samples, and showed the cause in the track-and-hold: on the tone the held value was
+   2.2 to 3.1 % smaller than the input at the effective instant 0.3 ns after the hold edge, and
+   3.1 to 4.8 % smaller 4 ns later, always towards zero (for example 369.2 mV held as
+   357.9 mV). That accounts for most of each miss, but not all of it: two of the four samples
+   read one code below the ideal code of the held value itself. The held gain at ss_cold, set by the
+   charge that switch and dummy leave on the hold node, and the further loss during the hold
+   phase both have to be shrunk. Not fixed yet, and listed in ``signoff/pending``.
