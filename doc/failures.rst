@@ -263,7 +263,8 @@ Two codes towards mid-scale at ss_cold, with the aperture delay taken out
    4 such samples, and showed the cause in the track-and-hold: on the tone the held value was
    2.2 to 3.1 % smaller than the input at the effective instant 0.3 ns after the hold edge, and
    3.1 to 4.8 % smaller 4 ns later, always towards zero (for example 369.2 mV held as
-   357.9 mV). That accounts for most of each miss, but not all of it: two of the four samples
-   read one code below the ideal code of the held value itself. The held gain at ss_cold, set by the
+   357.9 mV). That accounts for most of each miss, but not all of it: three of the four samples
+   read one code further towards mid-scale than the ideal code of the held value 4 ns after
+   the hold edge. The held gain at ss_cold, set by the
    charge that switch and dummy leave on the hold node, and the further loss during the hold
    phase both have to be shrunk. Not fixed yet, and listed in ``signoff/pending``.
