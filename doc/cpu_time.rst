@@ -7,13 +7,12 @@ kit's models as the sign-off command loads them.
 Sign-off run
 ------------
 
-The table lists every simulation of one clean-clone run of ``.ci/run`` (the second of this
-design, with the conversion bench in two segments), bench by bench, corner by corner, sample by
-sample and fault rerun by fault rerun. Each time is that run's wall time from its deck to the
-last write of its log, under the load of the whole run, so it overstates the CPU time where
-more runs than cores were going. The whole ``.ci/run`` took 44.1 minutes of wall time and 140.6
-minutes of CPU (user and system), with two 128-sample ramp runs started by hand beside it for
-its last 20 minutes.
+The table lists every simulation of the final clean-clone run of ``.ci/run``, bench by bench,
+with its corners, mismatch samples and fault reruns. Each time is that run's wall time from its
+deck to the last write of its log, under the load of the whole run, so it overstates the CPU
+time where more runs than cores were going. The whole ``.ci/run`` took 35.7 minutes of wall time
+and 140.3 minutes of CPU (user and system), with one two-segment conversion run started by hand
+beside it for its first 20 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -24,60 +23,62 @@ its last 20 minutes.
      - longest run
    * - typ (tt, four segments of 32 samples)
      - 4
-     - 86.3
-     - 21.8
+     - 77.8
+     - 19.6
    * - conv (four corners, two segments of 21 samples)
      - 8
-     - 140.3
-     - 18.3
+     - 126.7
+     - 16.8
    * - wake (four corners)
      - 4
-     - 48.2
-     - 12.7
+     - 35.5
+     - 9.1
    * - pd (ff_hot)
      - 1
-     - 4.0
-     - 4.0
+     - 4.2
+     - 4.2
    * - power (tt)
      - 1
-     - 9.5
-     - 9.5
+     - 6.9
+     - 6.9
    * - thresholds (four corners, and each at 1.15 V and 1.25 V of common mode)
      - 12
-     - 36.9
-     - 4.2
+     - 23.9
+     - 3.4
    * - thresholds, mismatch (ss_cold, 30 samples)
      - 30
-     - 75.6
-     - 5.0
+     - 68.2
+     - 3.9
    * - track_hold (four corners)
      - 4
-     - 38.0
-     - 11.8
+     - 24.2
+     - 6.5
    * - startup (four corners)
      - 4
-     - 0.9
-     - 0.3
-   * - comparator (ss_hot), encoder_cosim (tt)
-     - 2
+     - 0.7
      - 0.2
+   * - comparator (ss_cold, ss_hot), encoder_cosim (tt)
+     - 3
      - 0.2
+     - 0.1
    * - fault reversed_table (thresholds, four corners)
      - 4
-     - 8.6
-     - 2.3
+     - 5.5
+     - 1.4
    * - fault dead_startup (startup, four corners)
      - 4
-     - 1.7
-     - 0.5
+     - 1.0
+     - 0.3
    * - drawn core: extraction, two benches at four corners, LVS fault
      - 8
-     - 1.6
-     - 0.3
+     - 1.2
+     - 0.2
 
-The whole run is near 45 minutes against the 30 minutes that CI aims at. The longest path is
-a ramp segment (22 minutes) or a conversion segment (18 minutes) started late, and the
-mismatch samples and the track-and-hold bench fill the cores in between. A first clean-clone
+The whole run is near 36 minutes against the 30 minutes that CI aims at. The longest path is
+a ramp segment (20 minutes) or a conversion segment (17 minutes) started late, and the
+mismatch samples and the track-and-hold bench fill the cores in between. An earlier clean-clone
+run of this design, with a 58 µm T/H dummy and two ramp runs started by hand beside it, took
+44.1 minutes. A first clean-clone
 run with the conversion bench in four segments at each corner ran the machine out of memory,
 because each whole-converter run holds about 1 GB (``doc/failures.rst``).
 

@@ -33,16 +33,16 @@ over the row's corners is given. Rows not met yet and parts not built yet are li
 
 | row | limit | result | corner | source |
 |---|---|---|---|---|
-| typ_ramp, codes never seen in the 128-sample ramp | 0 | @TYP@ | tt | extracted core |
-| conversion, samples more than one code off | 0 | @CONV@ | @CONVCORNER@ | extracted core |
+| typ_ramp, codes never seen in the 128-sample ramp | 0 | 0 | tt | extracted core |
+| conversion, samples more than one code off | 0 | 4 of 42 at ss_cold and 2 at ss_hot, missed; 0 at tt and ff_hot | ss_cold | extracted core |
 | dnl | 0.6 LSB | 0.086 LSB | ss_cold | extracted core |
 | no_missing_code | 0 | 0 | every | extracted core |
 | inl, endpoint line | 0.75 LSB | 0.152 LSB | ss_cold | extracted core |
 | mc_yield, samples free of missing codes | 28 of 30 | 30 of 30 | ss_cold | extracted core |
 | wake | 200 ns | 48 ns | ss_cold, ss_hot | extracted core |
-| pd_current | 5 µA | 0.62 µA, encoder excluded | ff_hot | extracted core |
+| pd_current | 5 µA | 0.58 µA, encoder excluded | ff_hot | extracted core |
 | bias_startup | started | started | every | schematic |
-| power | 7 mW | 4.99 mW, encoder excluded | tt | extracted core |
+| power | 7 mW | 4.985 mW, encoder excluded | tt | extracted core |
 | sndr, model_agreement | 33 dB, 0.25 LSB | not built | | model |
 | encoder_reset, unknown outputs | 0 | 0 | Icarus | RTL |
 | encoder_bench, encoder flow rows | | not built | | |
@@ -52,11 +52,11 @@ The project adds rows of its own from the block budgets and the design review.
 
 | row | limit | result | corner | source |
 |---|---|---|---|---|
-| hold_bandwidth | 1 GHz | 1.020 GHz | ss_cold | schematic |
-| hold_lag_spread | 25 ps | 26.87 ps, missed | ss_cold | schematic |
+| hold_bandwidth | 1 GHz | 1.018 GHz | ss_cold | schematic |
+| hold_lag_spread | 25 ps | 26.93 ps, missed | ss_cold | schematic |
 | ladder_lsb, average threshold step | 12.40 to 12.50 mV | 12.414 to 12.440 mV | every | extracted core |
-| hold_gain, held over input in alternating order | 0.990 to 1.0019 | 0.9907 to 1.0157, missed at tt and ff_hot | every | schematic |
-| track_width | 2.5 ns | @TRACK@ | @TRACKCORNER@ | extracted core |
+| hold_gain, held over input in alternating order | 0.990 to 1.0019 | 0.9829 (ss_cold) to 1.0059 (ff_hot), met only at tt | every | schematic |
+| track_width | 2.5 ns | 2.808 ns | ss_cold | extracted core |
 | gated_clock_pulse, after pd release while clk is high | 4 ns | 4.94 ns | ss_cold | extracted core |
 | comparator_decision, 2 mV | 1000 ps | 1276.7 ps at ss_cold, missed; 897 ps at ss_hot | ss_cold, ss_hot | schematic |
 | comparator_noise, an estimate from .noise | 500 µV | 401 µV | ss_hot | schematic |
@@ -76,25 +76,31 @@ made by `make layout_png`.
 The conversion bench judges each sample against the input at its effective sampling instant:
 the end of the track phase less the aperture delay, which the same run fits from the hold nodes
 against the input over the last 1.2 ns of every track phase. The aperture delay through the
-bench's 50 Ω sources is @APERTURE@.
+bench's 50 Ω sources is 108.5 ps at tt, 117.4 ps at ss_cold, 126.6 ps at ss_hot and
+99.0 ps at ff_hot.
 
 The full-scale gain has two parts of opposite sign. The ladder's average step is 0.5 to 0.7 %
 short of 12.5 mV, because of the two 20 Ω reference pins and the 23 to 27 Ω power-down switch,
-which raises the converter's gain. The track-and-hold holds 0.9907 (ss_cold) to 1.0157
-(ff_hot) of its input in alternating order, set by the skew between the track and track_b
-edges. At tt and ff_hot the product is above the 1 % budget, and the row `hold_gain` is listed.
+which raises the converter's gain. The track-and-hold holds 0.9829 (ss_cold), 0.9877 (ss_hot),
+0.9992 (tt) and 1.0059 (ff_hot) of its input in alternating order, set by the charge that the
+switch and its half-size dummy leave on the hold node and by the skew between the track and
+track_b edges. Only tt keeps the product within the 1 % budget, and the row `hold_gain` is
+listed.
 The step also moves with the input common mode, to 12.53 mV at 1.15 V and 12.33 mV at 1.25 V at
 tt (`signoff sim` of the threshold bench).
 
 ### Open points
 
-At ss_cold the conversion bench still reads tone samples two codes towards mid-scale, about
-13 mV towards the previous sample when that lay 0.5 V the other way, after the aperture delay
-is taken out. The same miss appears at the input common-mode limits (`make
-conv_common_mode`: 1 sample at 1.15 V and 2 at 1.25 V at ss_cold, with the drawn core; ss_hot
-was not run). The comparator decides in 1.28 ns at 2 mV at ss_cold, found at the crossed
-corners (`doc/corners.rst`). The track-and-hold's lag spread and held gain miss their rows as
-above. Each is listed in `signoff/pending` and described in `doc/failures.rst`.
+At ss_cold and ss_hot the conversion bench still reads tone samples two codes towards
+mid-scale after the aperture delay is taken out (4 and 2 of 42). A copy of the conversion deck
+that also printed the held differential (`signoff sim` at ss_cold) shows the held value 2.2 to
+3.1 % smaller than its input 0.3 ns after the hold edge and 3.1 to 4.8 % smaller 4 ns later,
+so the track-and-hold's gain at the slow corners is what must be mended. The same miss appeared
+at the input common-mode limits (`make conv_common_mode`, run with a 58 µm T/H dummy before it
+returned to half size: 1 sample at 1.15 V and 2 at 1.25 V at ss_cold; ss_hot was not run). The
+comparator decides in 1.28 ns at 2 mV at ss_cold, found at the crossed corners
+(`doc/corners.rst`). The track-and-hold's lag spread and held gain miss their rows as above.
+Each is listed in `signoff/pending` and described in `doc/failures.rst`.
 
 ### Mismatch
 
@@ -161,7 +167,9 @@ Verilog, Tcl 8.6, Magic, Netgen, KLayout (with its Python module for the picture
 SKY130 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off
 command installed on the machine, which runs every bench at the typical, slow and fast corners and
 holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. A
+clean-clone `.ci/run` takes about 36 minutes on 8 cores and needs most of 24 GB of memory,
+because every whole-converter run holds about 1 GB (`doc/cpu_time.rst`).
 
 ## Layout of the repository
 
