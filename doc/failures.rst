@@ -136,6 +136,18 @@ Comparator runt at power-down entry
    comparator clock and the return to track are enabled by a second latch at the next rising
    edge.
 
+Power-down current of 1.15 µA with the glitch-free gate
+   The power-down bench held pd high from the start, and from the operating point the clock
+   gate's latches could start set and pass the first clocks. Their settling fell inside the
+   averaging window (2.2 µA over 55 to 105 ns, 0.62 µA over 205 to 255 ns at ff_hot, in a copy
+   of the bench), where the first cut's NAND gate had read 0.10 µA. The bench now converts until
+   52 ns, enters power-down from operation and averages 20 clocks after 100 ns asleep: 0.58 µA.
+
+Comparator slowest at cold
+   The decision row was set at ss_hot, where the comparator decides in 897 ps at 2 mV, but the
+   crossed-corner runs found 1277 ps at slow process, 1.62 V and 0 C, and the locked ss_cold
+   corner gives the same. The row now holds at ss_cold too. Not mended yet.
+
 Front end
 ---------
 
