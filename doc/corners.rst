@@ -189,4 +189,6 @@ The track-and-hold's held gain in alternating order reaches 1.0306 at ff_lowvdd_
 (0.990 to 1.0019) than any locked corner. The lag spread at ss_lowrc_cold (26.72 ps) is
 the same miss as at ss_cold. Both rows are listed in ``signoff/pending``. The track-and-hold
 bench was run again on its own for these figures, because its first runs at the crossings did
-not finish within the command's 30 minutes beside a whole sign-off run.
+not finish within the command's 30 minutes beside a whole sign-off run. Those reruns used the
+58 µm PMOS dummy that the design had then, and have not been repeated with the present
+half-size dummy, which lowers the held gain by about 0.8 % at every corner.
