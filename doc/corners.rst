@@ -135,29 +135,29 @@ Results
      - 0.048
      - 0.057
    * - track-and-hold: bandwidth, GHz
-     - 1.032
-     - 1.066
-     - 1.367
-     - 1.871
-     - 1.683
+     - 1.030
+     - 1.064
+     - 1.365
+     - 1.868
+     - 1.680
    * - tracking-lag spread, ps
-     - 26.72
-     - 22.90
-     - 13.17
-     - 8.39
+     - 26.77
+     - 22.94
+     - 13.18
+     - 8.41
      - 10.53
    * - held gain in alternating order
-     - 0.9864
-     - 0.9946
-     - 1.0306
-     - 1.0174
-     - 1.0171
+     - 0.9784
+     - 0.9867
+     - 1.0228
+     - 1.0081
+     - 1.0078
    * - pedestal, mV
-     - 5.59
-     - 1.92
-     - 12.58
-     - 8.64
-     - 7.80
+     - 8.89
+     - 4.53
+     - 9.66
+     - 4.70
+     - 3.99
    * - bias: started
      - 1
      - 1
@@ -178,17 +178,18 @@ The comparator took 1277 ps to decide at 2 mV at ss_lowrc_cold, against the 1 ns
 the row ``comparator_decision`` held at ss_hot only. The comparator has no passives, and the
 locked ss_cold corner gives the same 1276.7 ps (``signoff sim`` of the comparator bench), so
 cold, not hot, is the slow end of the StrongARM at slow process. The row now holds at ss_cold
-and ss_hot, and its miss at ss_cold is listed in ``signoff/pending``.
+and ss_hot, and its miss at ss_cold is listed in ``signoff/pending``. A latch of W=4 L=0.3
+decided in 772 ps at ss_lowrc_cold and 517 ps at ff_lowvdd_hot, but the 128-sample ramp lost
+codes with it, so it was set back (``doc/failures.rst``).
 
 The low-value passives raise the bias current by a third at slow process (2037 µA of front
 end against 1374 µA at ss_cold), which leaves the end preamplifier tails at 0.257 V, just above
 the 0.25 V budget. Every threshold figure holds.
 
-The track-and-hold's held gain in alternating order reaches 1.0306 at ff_lowvdd_hot, with a
-12.6 mV pedestal, and 0.9864 at ss_lowrc_cold, both further outside the row ``hold_gain``
-(0.990 to 1.0019) than any locked corner. The lag spread at ss_lowrc_cold (26.72 ps) is
-the same miss as at ss_cold. Both rows are listed in ``signoff/pending``. The track-and-hold
-bench was run again on its own for these figures, because its first runs at the crossings did
-not finish within the command's 30 minutes beside a whole sign-off run. Those reruns used the
-58 µm PMOS dummy that the design had then, and have not been repeated with the present
-half-size dummy, which lowers the held gain by about 0.8 % at every corner.
+The track-and-hold's held gain in alternating order runs from 0.9784 at ss_lowrc_cold to
+1.0228 at ff_lowvdd_hot, further outside the row ``hold_gain`` (0.990 to 1.0019) than any
+locked corner, and it moves with the supply at fast process (1.0228 at 1.62 V against 1.0081
+at 1.98 V). The lag spread at ss_lowrc_cold (26.77 ps) is the same miss as at ss_cold. Both
+rows are listed in ``signoff/pending``, and the crossed held gain under a key of its own
+there. The track-and-hold bench was run again on its own for these figures, at each crossing
+in parallel, with the present half-size dummy.

@@ -255,3 +255,44 @@ solver settings.
      - A glitch-free gate: pd re-timed by a latch that is transparent while clk is low.
      - the wake bench releases pd while clk is high at every corner, and the row
        ``gated_clock_pulse`` holds the narrowest gated clock pulse after release
+
+Review of the track-and-hold phases
+-----------------------------------
+
+A change that gave the T/H dummies phases of their own, widened the track_b driver and resized
+the comparator latch was reviewed in the same way, with the requirements and the change alone.
+It was later set back, because the 128-sample ramp lost codes with it (``doc/failures.rst``),
+but both faults below also hold for the present design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 26
+     - The held gain moves with the supply. With the change, the track-and-hold bench read
+       0.9752 at ff, 1.62 V, 100 C against 1.0019 at ff_hot (1.98 V), and 1.0086 at tt. With
+       the ladder's step the product is 1.8 % low at the first and 1.3 to 1.6 % high at the
+       second.
+     - high
+     - None inside a transmission gate. The PMOS switch turns off near the top of the track_b
+       swing when the input is near the supply, and its charge then flows back to the source.
+       A constant-Vgs switch would remove this, but the specification asks for a CMOS
+       transmission gate with half-size dummies. The misses are listed.
+     - track_hold at every corner; ``make crossed``
+   * - 27
+     - The PMOS dummy turns on while its switch conducts at ff, 1.62 V, 100 C: by 36.6, 65.6
+       and 111 ps at 1.25, 1.45 and 1.6 V of input with the dummies on the opposite phases,
+       as in the present design, and by 5.9, 33.9 and 69.8 ps with a phase one inverter behind
+       the switch's.
+     - medium
+     - A dummy_p three gates behind track_b, with a high-trip first stage, turned on at least
+       287 ps after the switch turned off up to 1.45 V of input at tt, ss_cold, ff at
+       1.62 V and 100 C, and ff at 1.98 V and 0 C, but the held gain at ff, 1.62 V, 100 C
+       fell to 0.953 and rose to 1.014 at tt. The dummies stay on the opposite phases.
+     - track_hold at every corner; the overlap was read in scratch copies of the bench, not
+       kept

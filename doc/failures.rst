@@ -86,6 +86,30 @@ Ramp missed codes with the trimmed dummy
    codes (``signoff sim`` of the ramp). A 120 µm switch with a half-size 60 µm dummy showed every
    code, so the dummy is back at half size.
 
+Held gain followed the dummy timing and the driver edge
+   With each dummy on the opposite switch phase, a dummy can turn on while its switch still
+   conducts and take part of its charge from the input, more at ff than at ss, and the held
+   gain in alternating order runs from 0.983 (ss_cold) to 1.006 (ff_hot). Three attempts were
+   made on it (``signoff sim`` of the track-and-hold bench or of copies of it), and each was
+   set back.
+
+   #. Each dummy on a phase of its own, an inverter on its switch's phase, with a 1.6 times
+      wider track_b driver (192/38 µm), whose faster edge leaves more of the switch charge on
+      the hold node: 1.0014 at ss_cold, 0.9903 at ss_hot, 1.0086 at tt and 1.0019 at
+      ff_hot, but 0.975 at ff, 1.62 V, 100 C, because at a high input the PMOS switch turns
+      off only near the top of the track_b swing. The conversion bench then read 1 sample at
+      ss_cold and 2 at ss_hot two codes off, but the 128-sample ramp at tt never showed
+      code 16.
+   #. The same with dummy_p three gates behind track_b, clear of the switch at every corner:
+      0.953 at ff, 1.62 V, 100 C and 1.014 at tt.
+   #. A larger hold capacitor (MIM 12 × 12 µm) brought ss_cold and ff_hot within 0.3 % of each
+      other but cut the bandwidth to 0.81 GHz at ss_cold, and a 160 µm switch to win it back
+      gave 0.88 GHz and a gain of 0.982.
+
+   The switch's channel charge is near half the hold node's capacitance at 0.95 V on ss, 0 C,
+   by an estimate from the bandwidth runs, so a change of a few per cent in how it splits
+   moves the gain by about 1 %. The row stays listed in ``signoff/pending``.
+
 Lumped preamp load hid the held-value loss
    The track-and-hold bench's ideal, simultaneous phases and lumped preamp gates gave a held
    value 1.5 % high. The bench now clocks the pair with the clock generator into the 28
@@ -146,7 +170,12 @@ Power-down current of 1.15 µA with the glitch-free gate
 Comparator slowest at cold
    The decision row was set at ss_hot, where the comparator decides in 897 ps at 2 mV, but the
    crossed-corner runs found 1277 ps at slow process, 1.62 V and 0 C, and the locked ss_cold
-   corner gives the same. The row now holds at ss_cold too. Not mended yet.
+   corner gives the same. The row now holds at ss_cold too. The cross-coupled devices are
+   W=2 L=0.5 and regenerate with a time constant near 190 ps there. At W=4 L=0.3 the
+   comparator decided in 772 ps at ss_cold and 707 ps at ss_hot (``signoff sim`` of the
+   comparator bench), but the 128-sample ramp at tt then never showed codes 7 and 11 (see
+   "Ramp codes lost to small timing changes"), so the latch is back at W=2 L=0.5 and the
+   row is listed. W=3 L=0.4 gave 998 ps and W=4 L=0.4 1015 ps.
 
 Front end
 ---------
@@ -280,3 +309,26 @@ Two codes towards mid-scale at ss_cold, with the aperture delay taken out
    the hold edge. The held gain at ss_cold, set by the
    charge that switch and dummy leave on the hold node, and the further loss during the hold
    phase both have to be shrunk. Not fixed yet, and listed in ``signoff/pending``.
+
+Held value drooping during the hold phase
+   With the dummy phases and the wider track_b driver of the first attempt above, the
+   conversion bench read 1 sample at ss_cold and 2 at ss_hot two codes off (``signoff sim`` on
+   the schematic), against 4 and 2. Sample 39, 251.9 mV below zero at the effective instant,
+   still read 13 for 11 at both corners. A copy of the deck run over samples 35 to 39 at
+   ss_hot showed the held differential moving towards zero by 4.5 to 7 mV between 0.3 ns and
+   4 ns after the hold edge, 2 to 3 % of the held value, where the track-and-hold bench with DC
+   levels moves by less than 1 mV. The cause has not been found yet. The first candidate is
+   the drain overlap of the preamplifier input devices, which couples preamplifier outputs
+   that are still settling after a large step into the hold nodes. The miss stays listed in
+   ``signoff/pending``.
+
+Ramp codes lost to small timing changes
+   The 128-sample ramp at tt, 0.52 LSB a sample, shows every code with the present design, but
+   each change tried in the comparators or the track-and-hold cost it codes (``signoff sim``
+   of the ramp on copies of the project), while the threshold bench with both changes read a
+   DNL of 0.084 LSB or less at the five crossed corners. The latch at W=4 L=0.3 alone lost codes 7 and 11, the dummy phases with the
+   wider track_b driver alone lost code 16, and both together lost 43 and 48. A code is lost
+   only where its width in the running converter falls below one ramp step, so the converter
+   has a dynamic DNL near 0.5 LSB at tt that the DC threshold bench does not see. One
+   candidate is kickback: the comparators fire together on one ring, and those that decide
+   early disturb the inputs of those still deciding. It has not been measured yet.

@@ -94,13 +94,17 @@ tt (`signoff sim` of the threshold bench).
 At ss_cold and ss_hot the conversion bench still reads tone samples two codes towards
 mid-scale after the aperture delay is taken out (4 and 2 of 42). A copy of the conversion deck
 that also printed the held differential (`signoff sim` at ss_cold) shows the held value 2.2 to
-3.1 % smaller than its input 0.3 ns after the hold edge and 3.1 to 4.8 % smaller 4 ns later,
-so the track-and-hold's gain at the slow corners is what must be mended. The same miss appeared
-at the input common-mode limits (`make conv_common_mode`, run with a 58 µm T/H dummy before it
-returned to half size: 1 sample at 1.15 V and 2 at 1.25 V at ss_cold; ss_hot was not run). The
-comparator decides in 1.28 ns at 2 mV at ss_cold, found at the crossed corners
-(`doc/corners.rst`). The track-and-hold's lag spread and held gain miss their rows as above.
-Each is listed in `signoff/pending` and described in `doc/failures.rst`.
+3.1 % smaller than its input 0.3 ns after the hold edge and 3.1 to 4.8 % smaller 4 ns later.
+Giving the T/H dummies phases of their own with a faster track_b edge brought the misses to 1
+and 2, but the 128-sample ramp at tt then lost a code. So did a faster comparator latch that
+met the decision row (772 ps at ss_cold against 1277 ps), and both were set back. The ramp
+steps 0.52 LSB a sample, so a lost code means a code narrower than that in the running
+converter, which the DC threshold bench does not show.
+At the limits of the input common mode the same miss grows (`make conv_common_mode` with the
+present design): 3 samples at 1.15 V and 8 at 1.25 V at ss_cold, 7 and 1 at ss_hot.
+The track-and-hold's lag spread and held gain miss their rows as above, and its held gain
+also moves with the supply (`doc/corners.rst`). Each miss is listed in `signoff/pending` and
+described in `doc/failures.rst` with the attempts made on it.
 
 ### Mismatch
 
