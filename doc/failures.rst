@@ -327,7 +327,9 @@ Ramp codes lost to small timing changes
    each change tried in the comparators or the track-and-hold cost it codes (``signoff sim``
    of the ramp on copies of the project), while the threshold bench with both changes read a
    DNL of 0.084 LSB or less at the five crossed corners. The latch at W=4 L=0.3 alone lost codes 7 and 11, the dummy phases with the
-   wider track_b driver alone lost code 16, and both together lost 43 and 48. A code is lost
+   wider track_b driver alone lost code 16, and both together lost 43 and 48. With both, the
+   third ramp segment also stopped on a timestep too small at 376 ns, after its last code, the
+   same in two runs. A code is lost
    only where its width in the running converter falls below one ramp step, so the converter
    has a dynamic DNL near 0.5 LSB at tt that the DC threshold bench does not see. One
    candidate is kickback: the comparators fire together on one ring, and those that decide
