@@ -97,11 +97,14 @@ that also printed the held differential (`signoff sim` at ss_cold) shows the hel
 3.1 % smaller than its input 0.3 ns after the hold edge and 3.1 to 4.8 % smaller 4 ns later.
 Giving the T/H dummies phases of their own with a faster track_b edge brought the misses to 1
 and 2, but the 128-sample ramp at tt then lost a code. So did a faster comparator latch that
-met the decision row (772 ps at ss_cold against 1277 ps), and both were set back. The ramp
-steps 0.52 LSB a sample, so a lost code means a code narrower than that in the running
-converter, which the DC threshold bench does not show.
+met the decision row (772 ps at ss_cold against 1277 ps), and both were set back (`signoff sim`
+of the conversion, ramp and comparator benches on the schematic). The ramp steps 0.52 LSB a
+sample, so a lost code means a code narrower than that in the running converter, which the DC
+threshold bench does not show.
+
 At the limits of the input common mode the same miss grows (`make conv_common_mode` with the
-present design): 3 samples at 1.15 V and 8 at 1.25 V at ss_cold, 7 and 1 at ss_hot.
+present design, on the schematic): 3 samples at 1.15 V and 8 at 1.25 V at ss_cold, 7 and 1 at
+ss_hot.
 The track-and-hold's lag spread and held gain miss their rows as above, and its held gain
 also moves with the supply (`doc/corners.rst`). Each miss is listed in `signoff/pending` and
 described in `doc/failures.rst` with the attempts made on it.
