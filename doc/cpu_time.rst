@@ -13,7 +13,8 @@ deck to the last write of its log, under the load of the whole run, so it overst
 time where more runs than cores were going. The whole ``.ci/run`` took 35.7 minutes of wall time
 and 140.3 minutes of CPU (user and system), with one two-segment conversion run started by hand
 beside it for its first 20 minutes. A later clean-clone run of the same circuits, with nothing
-else on the machine, took 33.2 minutes of wall time and 136.1 minutes of CPU.
+else on the machine, took 33.2 minutes of wall time and 136.1 minutes of CPU, and the next
+one 40.1 minutes and 159.3 minutes of CPU.
 
 .. list-table::
    :header-rows: 1

@@ -97,9 +97,9 @@ Held gain followed the dummy timing and the driver edge
       wider track_b driver (192/38 µm), whose faster edge leaves more of the switch charge on
       the hold node: 1.0014 at ss_cold, 0.9903 at ss_hot, 1.0086 at tt and 1.0019 at
       ff_hot, but 0.975 at ff, 1.62 V, 100 C, because at a high input the PMOS switch turns
-      off only near the top of the track_b swing. The conversion bench then read 1 sample at
-      ss_cold and 2 at ss_hot two codes off, but the 128-sample ramp at tt never showed
-      code 16.
+      off only near the top of the track_b swing. With the faster comparator latch below as
+      well, the conversion bench read 1 sample at ss_cold and 2 at ss_hot two codes off. On
+      its own the change cost the 128-sample ramp at tt code 16.
    #. The same with dummy_p three gates behind track_b, clear of the switch at every corner:
       0.953 at ff, 1.62 V, 100 C and 1.014 at tt.
    #. A larger hold capacitor (MIM 12 × 12 µm) brought ss_cold and ff_hot within 0.3 % of each

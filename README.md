@@ -175,7 +175,7 @@ SKY130 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off
 command installed on the machine, which runs every bench at the typical, slow and fast corners and
 holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. A
-clean-clone `.ci/run` takes 33 to 36 minutes on 8 cores (`doc/cpu_time.rst`). Every
+clean-clone `.ci/run` takes 33 to 40 minutes on 8 cores (`doc/cpu_time.rst`). Every
 whole-converter run holds about 1 GB, and up to fifteen of them can run at once, so the machine
 needs an estimated 15 GB of free memory.
 
