@@ -14,7 +14,7 @@ time where more runs than cores were going. The whole ``.ci/run`` took 35.7 minu
 and 140.3 minutes of CPU (user and system), with one two-segment conversion run started by hand
 beside it for its first 20 minutes. A later clean-clone run of the same circuits, with nothing
 else on the machine, took 33.2 minutes of wall time and 136.1 minutes of CPU, and the next
-one 40.1 minutes and 159.3 minutes of CPU.
+one 40.1 minutes and 159.6 minutes of CPU.
 
 .. list-table::
    :header-rows: 1
