@@ -296,3 +296,81 @@ but both faults below also hold for the present design.
        fell to 0.953 and rose to 1.014 at tt. The dummies stay on the opposite phases.
      - track_hold at every corner; the overlap was read in scratch copies of the bench, not
        kept
+
+Review of the kickback compensation and the preamp neutralisation
+-----------------------------------------------------------------
+
+The capacitors from each comparator input to its clock, the preamplifier neutralisation
+capacitors, the 5 × 5 µm hold capacitor and the wider comparator clock driver were reviewed
+against the requirements and the change alone. The clock capacitors and the wider driver were
+then taken out, because the mismatch run of the threshold bench failed with them, and the
+neutralisation and the smaller hold capacitor were set back too, because without the clock
+capacitors the ramp at tt lost codes with them (``doc/failures.rst``). None of the findings
+below applies to the present design. They stand for the next attempt on the reset kick and the
+drain overlaps. The reviewer ran single-cell decks (clock
+generator with the 42 capacitors on its comparator clock, comparator kick, decision and offset,
+preamplifier AC, the core loaded by 16 comparators and 28 dummies), one at a time, and no
+whole-converter deck. Power and timeout margins are estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 28
+     - While the comparators wait, clk is low and each 20 fF capacitor loads its ring node or
+       preamplifier output like a capacitor to ground. With 16 comparators and 28 dummies on
+       the core, the slowest fine signal's time constant went from 1.26 to 2.19 ns at ss_hot and
+       from 1.09 to 1.78 ns at tt, and its error 5 ns after a large step from 0.025 to 0.051 LSB
+       to 0.16 to 0.35 LSB at the slow corners, towards the previous sample. The core's own
+       settling row has no comparator load and does not see it.
+     - high
+     - Reset the comparators when all are done, in the track phase, instead of on the rising
+       clk edge, and drop the capacitors. The set-reset latches already hold the decisions. The
+       capacitors are dropped. The track-phase reset is not made yet, because it changes the
+       clock generator's phases and the metastability margin.
+     - conversion at ss_cold and ss_hot (one tone sample still two codes off after a 0.53 V
+       step); a core settling run with comparator loads is not built
+   * - 29
+     - The capacitor returns a fixed charge, but the kick grows with the input common mode and
+       the corner. With the converter's edge the reset lift fell from 427 to 16 mV at ss_cold
+       but only from 860 to 340 mV at ff_hot on a ring node, and from 901 to 474 mV on a
+       preamplifier output, with a new dip of 330 to 385 mV, and the evaluation kick changed
+       sign.
+     - medium
+     - As 28.
+     - ramp at tt; conversion at every corner
+   * - 30
+     - At ss_cold the decision at 2 mV slowed from 1184 to 1468 ps with a ring source, and the
+       coarse and range comparators finish 0.1 ns before the timeout, from 0.56 ns.
+     - medium
+     - As 28. The comparator bench's clock inverter should be one comparator's share of the
+       real driver. The figures are with the W=2 L=0.5 latch and the capacitors.
+     - comparator at ss_cold; clock_gen
+   * - 31
+     - A 1 × 1 µm MIM, the smallest allowed, is 2.65 fF at tt, 3.46 fF at ss and 1.98 fF at ff,
+       while the drain overlap it cancels stays between 1.8 and 2.1 fF. The slow corners are
+       over-neutralised by up to 75 %, and the common-mode coupling from the preamplifier
+       outputs into each hold node doubles (59 to 115 to 160 fF over 28 preamplifiers).
+     - medium
+     - An off NMOS of W=4 L=0.5 per side, drain and source on the other output, whose overlap
+       tracks the input device's at every corner. Not tried yet.
+     - conversion at tt and ff_hot; the ramp at tt
+   * - 32
+     - By estimate the clock generator draws 1.28 mW at tt against 0.84 mW, beyond the budget
+       line of 1.0 mW for comparators and clocks. The power bench reads 5.41 mW in all against
+       the 7 mW row.
+     - low
+     - None needed for the row. As 28 would take the capacitors off the clock.
+     - power
+   * - 33
+     - A 1 % mismatch between a comparator's two kickback capacitors moves its offset by
+       2.6 mV at ss_cold. The model's σ is 0.15 % a capacitor, about 0.55 mV, and any 0.2 fF of
+       clk coupling that differs between the inputs in layout adds 2.6 mV.
+     - low
+     - Route clk symmetrically past both inputs, or as 28.
+     - mismatch run of the threshold bench (its offset search does not include the layout)

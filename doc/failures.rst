@@ -175,7 +175,9 @@ Comparator slowest at cold
    comparator decided in 772 ps at ss_cold and 707 ps at ss_hot (``signoff sim`` of the
    comparator bench), but the 128-sample ramp at tt then never showed codes 7 and 11 (see
    "Ramp codes lost to small timing changes"), so the latch is back at W=2 L=0.5 and the
-   row is listed. W=3 L=0.4 gave 998 ps and W=4 L=0.4 1015 ps.
+   row is listed. W=3 L=0.4 gave 998 ps and W=4 L=0.4 1015 ps. With the preamplifier
+   neutralisation the W=4 L=0.3 latch cost the ramp codes 7 and 60, and with the kick
+   compensation it failed the mismatch run (see "Comparator reset kick on the ring").
 
 Front end
 ---------
@@ -308,29 +310,68 @@ Two codes towards mid-scale at ss_cold, with the aperture delay taken out
    read one code further towards mid-scale than the ideal code of the held value 4 ns after
    the hold edge. The held gain at ss_cold, set by the
    charge that switch and dummy leave on the hold node, and the further loss during the hold
-   phase both have to be shrunk. Not fixed yet, and listed in ``signoff/pending``.
+   phase both have to be shrunk. The loss during the hold phase came from the two causes in
+   the next two notes. Neither fix is in the design yet, and the miss stays listed in
+   ``signoff/pending``.
 
 Held value drooping during the hold phase
    With the dummy phases and the wider track_b driver of the first attempt above, the
    conversion bench read 1 sample at ss_cold and 2 at ss_hot two codes off (``signoff sim`` on
-   the schematic), against 4 and 2. Sample 39, 251.9 mV below zero at the effective instant,
-   still read 13 for 11 at both corners. A copy of the deck run over samples 35 to 39 at
-   ss_hot showed the held differential moving towards zero by 4.5 to 7 mV between 0.3 ns and
-   4 ns after the hold edge, 2 to 3 % of the held value, where the track-and-hold bench with DC
-   levels moves by less than 1 mV. The cause has not been found yet. The first candidate is
-   the drain overlap of the preamplifier input devices, which couples preamplifier outputs
-   that are still settling after a large step into the hold nodes. The miss stays listed in
-   ``signoff/pending``.
+   the schematic), against 4 and 2. A copy of the conversion deck that wrote the hold nodes out
+   (``signoff sim`` at ss_hot, eight samples of the tone) showed the held differential moving
+   towards zero by 1.4 to 7 mV between 0.3 and 4 ns after the hold edge, while the
+   track-and-hold bench driven with the same tone stayed within 0.7 mV after 0.3 ns. Stiffening
+   every ladder tap with 10 pF in a copy left the droop as it was. The cause is the drain overlap
+   of the preamplifier input devices, 2.0 fF each at W=8 L=0.5 in saturation: the outputs of
+   the preamplifiers near the input were still settling after the hold edge, by up to 150 mV,
+   and 28 overlaps on each hold node carried that back. An ideal 2 fF capacitor from each input
+   to the other output of its preamplifier brought the held value at 4 ns to within 1.5 % of
+   the input at the effective instant (from 2.4 to 5.4 % low), and the 2.7 fF of a 1 × 1 µm MIM
+   to within −0.6 % and +0.9 %. The capacitors cost the track-and-hold bandwidth 7 % (0.949 GHz
+   at ss_cold), so the hold capacitor went from 7 × 7 to 5 × 5 µm (1.009 GHz, held gain in
+   alternating order 0.9844 at ss_cold, about as before). With them the conversion bench read
+   no sample two codes off at ss_cold or ss_hot, but the 128-sample ramp at tt lost code 43,
+   and with the 7 × 7 µm capacitor it lost two codes (``signoff sim`` on copies of the project).
+   With the comparator latch at W=4 L=0.3 as well (772 ps at ss_cold), the conversion bench
+   read no sample two codes off at ss_cold or ss_hot, but the ramp at tt lost codes 7 and 60.
+   The neutralisation, the 5 × 5 µm hold capacitor and the latch were set back, because the
+   ramp is the row a supply-droop monitor leans on. What the neutralisation needs is the
+   reset kick below removed first.
+
+Comparator reset kick on the ring
+   A copy of the ramp deck, run over samples 82 to 87 at tt with the ring and the hold nodes
+   written out, showed why the ramp moved with every change. When the 21 comparators reset at
+   the hold edge, the precharge lifts the tail and integration nodes under each W=16 input
+   pair, and its channel charge leaves through the gates. The ring's common mode rose from
+   1.11 V to 2.11 V 0.6 ns after the hold edge and was still 0.18 V high at the evaluation 5 ns
+   later, ring differentials were up to 8.7 mV from their values before the hold edge, and the
+   held differential moved by up to 5 mV during the hold phase through the folder and
+   preamplifier overlaps. A single comparator driven from 13 kΩ and 25 fF read a reset kick of
+   0.42 to 0.70 V at ss_cold, tt and ff_hot.
+
+   A 20 fF capacitor (MIM 3 × 3 µm) from each input to the comparator clock, with the same
+   capacitors to vssa on the comparator-input dummies and a comparator clock driver two to
+   three times wider, cut the ring's lift to 0.11 V. With the neutralisation above the ramp at
+   tt showed every code, and the conversion bench read 1 sample at ss_cold and 1 at ss_hot two
+   codes off (``signoff sim`` on copies of the project). A review (``doc/design_review.rst``,
+   findings 28 to 33) found that the capacitors load the ring while the comparators wait, that
+   the charge they return does not follow the corner, and that their mismatch moves the
+   comparator offset. The mismatch run of the threshold bench at ss_cold then read a median
+   max \|DNL\| of 1.00 LSB over 4 samples with the capacitors and the W=2 L=0.5 latch, and no
+   sample of 30 free of missing codes (median 3.3 LSB) with the W=4 L=0.3 latch, against
+   0.38 LSB over 4 samples without the capacitors. The capacitors were taken out. Resetting the
+   comparators in the track phase, once all are done, would move the kick to where the
+   track-and-hold absorbs it and the ring has 7 ns or more to settle. That is not made yet.
 
 Ramp codes lost to small timing changes
-   The 128-sample ramp at tt, 0.52 LSB a sample, shows every code with the present design, but
-   each change tried in the comparators or the track-and-hold cost it codes (``signoff sim``
-   of the ramp on copies of the project), while the threshold bench with both changes read a
-   DNL of 0.084 LSB or less at the five crossed corners. The latch at W=4 L=0.3 alone lost codes 7 and 11, the dummy phases with the
-   wider track_b driver alone lost code 16, and both together lost 43 and 48. With both, the
-   third ramp segment also stopped on a timestep too small at 376 ns, after its last code, the
-   same in two runs. A code is lost
-   only where its width in the running converter falls below one ramp step, so the converter
-   has a dynamic DNL near 0.5 LSB at tt that the DC threshold bench does not see. One
-   candidate is kickback: the comparators fire together on one ring, and those that decide
-   early disturb the inputs of those still deciding. It has not been measured yet.
+   The 128-sample ramp at tt steps 0.52 LSB a sample, so a code is lost wherever its width in
+   the running converter falls below one step. Each change tried in the comparators or the
+   track-and-hold without the kick compensation above cost the ramp codes (``signoff sim`` of
+   the ramp on copies of the project), while the threshold bench read a DNL of 0.084 LSB or
+   less. The latch at W=4 L=0.3 alone lost codes 7 and 11, the dummy phases with the wider
+   track_b driver alone lost code 16, and both together lost 43 and 48. With both, the third
+   ramp segment also stopped on a timestep too small at 376 ns, after its last code, the same
+   in two runs. The reset kick above is the mechanism that was found: it leaves each
+   comparator's input with a residue that depends on the previous decisions of its
+   neighbours. With the kick compensated, the ramp showed every code, but the compensation
+   failed the mismatch run and was taken out.

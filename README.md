@@ -92,15 +92,25 @@ tt (`signoff sim` of the threshold bench).
 ### Open points
 
 At ss_cold and ss_hot the conversion bench still reads tone samples two codes towards
-mid-scale after the aperture delay is taken out (4 and 2 of 42). A copy of the conversion deck
-that also printed the held differential (`signoff sim` at ss_cold) shows the held value 2.2 to
-3.1 % smaller than its input 0.3 ns after the hold edge and 3.1 to 4.8 % smaller 4 ns later.
-Giving the T/H dummies phases of their own with a faster track_b edge brought the misses to 1
-and 2, but the 128-sample ramp at tt then lost a code. So did a faster comparator latch that
-met the decision row (772 ps at ss_cold against 1277 ps), and both were set back (`signoff sim`
-of the conversion, ramp and comparator benches on the schematic). The ramp steps 0.52 LSB a
-sample, so a lost code means a code narrower than that in the running converter, which the DC
-threshold bench does not show.
+mid-scale after the aperture delay is taken out (4 and 2 of 42). Two mechanisms behind it were
+found in copies of the conversion and ramp decks that wrote the hold nodes and the ring out
+(`signoff sim` on the schematic, `doc/failures.rst`). The drain overlaps of the preamplifier
+input devices couple their still-settling outputs back onto the hold nodes, which pulls each
+tone sample towards the one before by 1.4 to 7 mV at ss_hot. The comparators' reset at the
+hold edge lifts the interpolation ring by 1 V, and the ring has not settled by the next
+evaluation, so each threshold in the running converter depends on the neighbours' last
+decisions. It is also the mechanism found behind the codes that the 128-sample ramp at tt
+(0.52 LSB a sample) lost with every timing change tried in the comparators or the
+track-and-hold.
+
+Neutralisation capacitors across each preamplifier, with a smaller hold capacitor, brought
+the conversion misses to 0 and 0 but cost the ramp code 43, and with the faster comparator
+latch, which met the decision row, codes 7 and 60.
+Capacitors from each comparator input to its clock returned the reset kick and kept every ramp
+code (1 and 1 conversion misses), but failed the mismatch run of the threshold bench. All of it
+was set back, so the figures above are those of the present design. A review of the change
+(`doc/design_review.rst`, findings 28 to 33) proposes resetting the comparators in the track
+phase, once all are done, which removes the kick where it starts. That is the next step.
 
 At the limits of the input common mode the same miss grows (`make conv_common_mode` with the
 present design, on the schematic): 3 samples at 1.15 V and 8 at 1.25 V at ss_cold, 7 and 1 at
