@@ -307,10 +307,10 @@ then taken out, because the mismatch run of the threshold bench failed with them
 neutralisation and the smaller hold capacitor were set back too, because without the clock
 capacitors the ramp at tt lost codes with them (``doc/failures.rst``). None of the findings
 below applies to the present design. They stand for the next attempt on the reset kick and the
-drain overlaps. The reviewer ran single-cell decks (clock
-generator with the 42 capacitors on its comparator clock, comparator kick, decision and offset,
-preamplifier AC, the core loaded by 16 comparators and 28 dummies), one at a time, and no
-whole-converter deck. Power and timeout margins are estimates.
+drain overlaps. The reviewer ran single-cell decks (clock generator with the 42 capacitors on
+its comparator clock, comparator kick, decision and offset, preamplifier AC, the core loaded by
+16 comparators and 28 dummies), one at a time, and no whole-converter deck. Power and timeout
+margins are estimates.
 
 .. list-table::
    :header-rows: 1
@@ -362,15 +362,17 @@ whole-converter deck. Power and timeout margins are estimates.
      - conversion at tt and ff_hot; the ramp at tt
    * - 32
      - By estimate the clock generator draws 1.28 mW at tt against 0.84 mW, beyond the budget
-       line of 1.0 mW for comparators and clocks. The power bench reads 5.41 mW in all against
-       the 7 mW row.
+       line of 1.0 mW for comparators and clocks. The power bench read 5.41 mW in all
+       (``signoff sim`` at tt) against the 7 mW row.
      - low
      - None needed for the row. As 28 would take the capacitors off the clock.
      - power
    * - 33
      - A 1 % mismatch between a comparator's two kickback capacitors moves its offset by
-       2.6 mV at ss_cold. The model's σ is 0.15 % a capacitor, about 0.55 mV, and any 0.2 fF of
-       clk coupling that differs between the inputs in layout adds 2.6 mV.
-     - low
+       2.6 mV at ss_cold, and any 0.2 fF of clk coupling that differs between the inputs in
+       layout adds 2.6 mV. The review read the model's σ as 0.15 % a capacitor. The model
+       gives 2.8 % over the square root of the area in µm², 0.93 % for 3 × 3 µm, and the
+       mismatch run then failed with the capacitors (``doc/failures.rst``).
+     - low at the review, high as run
      - Route clk symmetrically past both inputs, or as 28.
      - mismatch run of the threshold bench (its offset search does not include the layout)
