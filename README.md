@@ -110,7 +110,8 @@ Capacitors from each comparator input to its clock returned the reset kick and k
 code (1 and 1 conversion misses), but failed the mismatch run of the threshold bench. All of it
 was set back, so the figures above are those of the present design. A review of the change
 (`doc/design_review.rst`, findings 28 to 33) proposes resetting the comparators in the track
-phase, once all are done, which removes the kick where it starts. That is the next step.
+phase, once all are done, which removes the kick where it starts. It is the next step on these
+rows.
 
 At the limits of the input common mode the same miss grows (`make conv_common_mode` with the
 present design, on the schematic): 3 samples at 1.15 V and 8 at 1.25 V at ss_cold, 7 and 1 at
