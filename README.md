@@ -108,7 +108,9 @@ the conversion misses to 0 and 0 but cost the ramp code 43, and with the faster 
 latch, which met the decision row, codes 7 and 60.
 Capacitors from each comparator input to its clock returned the reset kick and kept every ramp
 code (1 and 1 conversion misses), but failed the mismatch run of the threshold bench. All of it
-was set back, so the figures above are those of the present design. A review of the change
+was set back, so the figures above are those of the present design. These figures come from
+`signoff sim` of the conversion, ramp and threshold benches on copies of the project, on the
+schematic (`doc/failures.rst`). A review of the change
 (`doc/design_review.rst`, findings 28 to 33) proposes resetting the comparators in the track
 phase, once all are done, which removes the kick where it starts. It is the next step on these
 rows.
