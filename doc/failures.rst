@@ -351,7 +351,9 @@ Comparator reset kick on the ring
 
    A 20 fF capacitor (MIM 3 × 3 µm) from each input to the comparator clock, with the same
    capacitors to vssa on the comparator-input dummies and a comparator clock driver two to
-   three times wider, cut the ring's lift to 0.11 V. With the neutralisation above the ramp at
+   three times wider, cut the ring's lift to 0.11 V. Alone, with the driver as it was (a
+   444 ps clock edge instead of 122 ps) and no neutralisation, they read 8 tone samples at
+   ss_cold and 10 at ss_hot two codes off. With the neutralisation above the ramp at
    tt showed every code, and the conversion bench read 1 sample at ss_cold and 1 at ss_hot two
    codes off (``signoff sim`` on copies of the project). A review (``doc/design_review.rst``,
    findings 28 to 33) found that the capacitors load the ring while the comparators wait, that
