@@ -134,6 +134,7 @@ save r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 r18 r19 r20 r
 
 * fine signal k = r(k) - r(k+16) crosses at threshold 32 + k, vd = k x 12.5 mV
 let tau_ns = 0
+let tau = vector(16)*0
 let found = 0
 let k = 0
 while k < 16
@@ -146,6 +147,7 @@ while k < 16
   meas ac f3 when h=h0/sqrt(2) fall=1
   if f3 > 0
     let tau_ns = max(tau_ns, 1e9 / (2 * pi * f3))
+    let tau[k] = 1e9 / (2 * pi * f3)
     let found = found + 1
   end
   let k = k + 1
@@ -155,6 +157,12 @@ end
 echo "found = $&found"
 if found eq 16
   echo "tau_ns = $&tau_ns"
+  let k = 0
+  while k < 16
+    let tau_k = tau[k]
+    echo "tau_ns_$&k = $&tau_k"
+    let k = k + 1
+  end
 end
 .endc
 .end

@@ -378,6 +378,12 @@ while k < 64
 end
 echo "end" >> crossings.txt
 
+* fine signal 0 above full scale, for the model
+let crossing64_mv = th[64]
+let slope64 = slope[64]
+echo "crossing64_mv = $&crossing64_mv"
+echo "slope64 = $&slope64"
+
 * coarse and range preamps
 let t_cross = -1
 meas tran t_cross when v(p8p)=v(p8n) cross=1

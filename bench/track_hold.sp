@@ -11,6 +11,10 @@ track-and-hold pair with its preamplifier load
 .param vlevel=0.4
 .param ac_side=1
 
+* the lag sweep takes most of the run, and the model parameters leave it out
+.param lag_sweep=1
+.csparam lag_sweep={lag_sweep}
+
 vdd vdda 0 {vdd}
 
 * inputs through 50 ohm
@@ -110,7 +114,7 @@ xpreamp26 outp outn t60 t4 p26p p26n vbn vdda 0 preamp
 xpreamp27 outp outn t62 t2 p27p p27n vbn vdda 0 preamp
 
 .control
-save srcp srcn seqp seqn outp outn track vdda
+save srcp srcn seqp seqn outp outn track clk vdda
 
 * bandwidth in track, one side, over the input range
 alterparam pdcg = 1
@@ -119,6 +123,11 @@ let gain_sum = 0
 let gain_first = 0
 let dc_gain = 0
 let bw_min = 1e12
+let ped_missing = 0
+let ped_index = 0
+let edge_sum = 0
+let edge_missing = 0
+let hold_edge_ps = 0
 foreach level 0.95 1.2 1.45
   alterparam cm = $level
   alterparam vlevel = 0
@@ -137,6 +146,7 @@ end
 let bw_ghz = bw_min / 1e9
 
 * differential lag of a full-scale 49 MHz sine, levels over the range
+if lag_sweep > 0
 let lag_min = 1
 let lag_max = -1
 foreach level 1.15 1.2 1.25
@@ -177,10 +187,14 @@ foreach level 1.15 1.2 1.25
 end
 let lag_spread_ps = (lag_max - lag_min) * 1e12
 let lag_ps = lag_max * 1e12
+end
 
 * differential pedestal at dc inputs, hold edge at 5 ns
 let ped_max = 0
 let side_max = 0
+echo "niata-fold pedestal" > pedestal.txt
+echo "count 5" >> pedestal.txt
+echo "columns index vd pedestal" >> pedestal.txt
 alterparam amp = 0
 alterparam pdcg = 0
 foreach vl -0.4 -0.2 0 0.2 0.4
@@ -193,6 +207,15 @@ foreach vl -0.4 -0.2 0 0.2 0.4
   meas tran vafter find vdo at=6.5n
   meas tran cmbefore find v(outp) at=4.9n
   meas tran cmafter find v(outp) at=6.5n
+  let vdi = v(seqp) - v(seqn)
+  let vlevel_in = -1
+  meas tran vlevel_in find vdi at=6.5n
+  if abs(vlevel_in - $vl) > 1e-6
+    let ped_missing = 1
+  end
+  let ped_signed = vafter - vlevel_in
+  echo "$&ped_index $vl $&ped_signed" >> pedestal.txt
+  let ped_index = ped_index + 1
   let pedside = abs(cmafter - cmbefore)
   if pedside > side_max
     let side_max = pedside
@@ -202,6 +225,10 @@ foreach vl -0.4 -0.2 0 0.2 0.4
     let ped_max = ped
   end
   destroy
+end
+* a failed level leaves the table without its end line
+if ped_missing = 0
+  echo "end" >> pedestal.txt
 end
 let pedestal_mv = ped_max * 1e3
 let pedestal_side_mv = side_max * 1e3
@@ -225,6 +252,14 @@ while index <= 6
   if thold = 0
     let missing = 1
   end
+  * hold edge after the clk pin
+  let tclk = 0
+  let tclk_from = edge - 2n
+  meas tran tclk when v(clk)=$&half rise=1 td=$&tclk_from
+  if tclk = 0 | thold = 0
+    let edge_missing = 1
+  end
+  let edge_sum = edge_sum + thold - tclk
   let tread = thold + 4n
   let tin = edge - 1n
   meas tran vheld find vdo at=$&tread
@@ -242,17 +277,23 @@ while index <= 6
   let index = index + 1
 end
 let dc_gain = gain_sum / 4
+let hold_edge_ps = edge_sum / 6 * 1e12
 destroy
 
 * a failed measurement leaves its figures unprinted
 if missing = 0
   echo "bw_ghz = $&bw_ghz"
-  echo "lag_ps = $&lag_ps"
-  echo "lag_spread_ps = $&lag_spread_ps"
+  if lag_sweep > 0
+    echo "lag_ps = $&lag_ps"
+    echo "lag_spread_ps = $&lag_spread_ps"
+  end
   echo "dc_gain = $&dc_gain"
   echo "dc_gain_first = $&gain_first"
 end
 echo "pedestal_mv = $&pedestal_mv"
 echo "pedestal_side_mv = $&pedestal_side_mv"
+if edge_missing = 0
+  echo "hold_edge_ps = $&hold_edge_ps"
+end
 .endc
 .end
