@@ -351,3 +351,89 @@ proc adc::wake_time {samples vdd release} {
     set ready [dict get $row t_out]
     return [dict create t_wake [expr {$ready - $release}] code [code $row $vdd] ideal [ideal_code [dict get $row vd]] first $first]
 }
+
+# model against transistors at each threshold
+
+# Input levels of the agreement record, rising: one 0.75 LSB below the
+# first threshold, two a threshold at k - 0.25 and k + 0.25 LSB, one 0.75 LSB
+# above the last.
+proc adc::agreement_levels {thresholds} {
+    variable lsb
+    if {[llength $thresholds] != 63} {
+        error "[llength $thresholds] thresholds where 63 are needed"
+    }
+    set levels [list [expr {[lindex $thresholds 0] - 0.75 * $lsb}]]
+    foreach threshold $thresholds {
+        lappend levels [expr {$threshold - 0.25 * $lsb}] [expr {$threshold + 0.25 * $lsb}]
+    }
+    lappend levels [expr {[lindex $thresholds end] + 0.75 * $lsb}]
+    return $levels
+}
+
+# Threshold k agrees when both converters read exactly k - 1 at its lower
+# sample and k at its upper one. Otherwise its bound is the farthest sample,
+# from the model's threshold, of the pairs in which either converter crosses
+# from below k to k or above; a crossing outside the record is 1 LSB.
+proc adc::agreement {thresholds model transistor} {
+    variable lsb
+    set levels [agreement_levels $thresholds]
+    set count [llength $levels]
+    foreach name {model transistor} {
+        if {[llength [set $name]] != $count} {
+            error "[llength [set $name]] $name codes where $count are needed"
+        }
+        foreach code [set $name] {
+            if {![string is integer -strict $code] || $code < 0 || $code >= $adc::codes} {
+                error "$name code '$code' is not a code"
+            }
+        }
+    }
+    set worst 0.0
+    set misses {}
+    for {set k 1} {$k <= 63} {incr k} {
+        # samples judged for threshold k and the code each must read
+        set judged [dict create [expr {2 * $k - 1}] [expr {$k - 1}] [expr {2 * $k}] $k]
+        if {$k == 1} {
+            dict set judged 0 0
+        } elseif {$k == 63} {
+            dict set judged [expr {$count - 1}] 63
+        }
+        set agreed 1
+        dict for {i want} $judged {
+            if {[lindex $model $i] != $want || [lindex $transistor $i] != $want} {
+                set agreed 0
+            }
+        }
+        if {$agreed} {
+            set bound 0.25
+        } else {
+            set bound 0.25
+            foreach codes [list $model $transistor] {
+                if {[lindex $codes 0] >= $k || [lindex $codes end] < $k} {
+                    set bound [expr {max($bound, 1.0)}]
+                    continue
+                }
+                set below -1
+                set above -1
+                for {set i 0} {$i < $count} {incr i} {
+                    if {[lindex $codes $i] < $k} {
+                        set below $i
+                    } elseif {$above < 0} {
+                        set above $i
+                    }
+                }
+                set first [expr {min($below, $above)}]
+                set last [expr {max($below, $above)}]
+                set reference [lindex $thresholds $k-1]
+                foreach i [list $first $last] {
+                    set distance [expr {abs([lindex $levels $i] - $reference) / $lsb}]
+                    set bound [expr {max($bound, round($distance * 4.0) / 4.0)}]
+                }
+            }
+            set pair [list [expr {2 * $k - 1}] [expr {2 * $k}]]
+            lappend misses [list $k $bound [lmap i $pair {lindex $model $i}] [lmap i $pair {lindex $transistor $i}]]
+        }
+        set worst [expr {max($worst, $bound)}]
+    }
+    return [dict create max_err $worst misses $misses levels $levels]
+}

@@ -1,21 +1,11 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here adc.tcl]
 
-lassign $argv deck segments total mode
-if {$mode eq "" || ![string is integer -strict $segments] || ![string is integer -strict $total] || $segments < 1} {
-    puts stderr "usage: segments.tcl DECK SEGMENTS SAMPLES typ|conv"
-    exit 2
+namespace eval segments {
+    variable here [file dirname [file normalize [info script]]]
 }
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists env($name)]} {
-        puts stderr "$name is not set: this script runs as a sign-off command bench"
-        exit 2
-    }
-}
-set dir $env(SIGNOFF_DIR)
-set root [pwd]
 
-proc slurp {path} {
+proc segments::slurp {path} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
@@ -23,88 +13,105 @@ proc slurp {path} {
 }
 
 # deck text with the project's includes read in, since the segments run outside the sign-off deck reader
-proc expand {path} {
-    global root
+proc segments::expand {path} {
+    set root [pwd]
     set folder [file dirname $path]
     set lines {}
     foreach line [split [slurp $path] \n] {
+        set line [string map [list {$ROOT} $root {$SIGNOFF_DIR} $::env(SIGNOFF_DIR)] $line]
         if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> name]} {
             lappend lines [expand [file normalize [file join $folder $name]]]
         } else {
-            lappend lines [string map [list {$ROOT} $root] $line]
+            lappend lines $line
         }
     }
     return [join $lines \n]
 }
 
-# one deck a segment
-set text [expand [file normalize $deck]]
-set title [lindex [split $text \n] 0]
-set body [join [lrange [split $text \n] 1 end] \n]
-if {![regexp {\.param first_index=\S+ count=\S+} $body] || ![regexp {(?n)^let count = \d+$} $body] || ![regexp {(?n)^tran (\S+) \S+$} $body -> step]} {
-    error "$deck: no segment parameters (.param first_index count, let count, tran) to set"
-}
-if {![regexp {(?n)^\.param .*period=(\d+)n} $body -> period] || ![regexp {(?n)^let first = (\d+)n$} $body -> first]} {
-    error "$deck: no period or first sample time"
-}
-
-# parameters set for this run (signoff's --at), other than the segment's own
-foreach line [regexp -all -inline -line {^\.param .*$} $body] {
-    foreach {match name} [regexp -all -inline {(\w+)=\S+} $line] {
-        set key SIGNOFF_[string toupper $name]
-        if {$name ni {first_index count} && [info exists env($key)]} {
-            set body [regsub -line "^(\\.param .*\\m$name)=\\S+" $body "\\1=$env($key)"]
+# Runs samples 0 to total - 1 of a whole-converter deck as parallel
+# segments, each after its own settling clocks, and leaves samples.txt (and
+# track.txt where the deck writes one) for all of them in $SIGNOFF_DIR.
+proc segments::run {deck segments total} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists ::env($name)]} {
+            error "$name is not set: this script runs as a sign-off command bench"
         }
     }
-}
+    set dir $::env(SIGNOFF_DIR)
 
-set size [expr {($total + $segments - 1) / $segments}]
-set jobs {}
-for {set segment 0} {$segment < $segments} {incr segment} {
-    set start [expr {$segment * $size}]
-    set count [expr {min($size, $total - $start)}]
-    if {$count <= 0} {
-        break
+    # one deck a segment
+    set text [expand [file normalize $deck]]
+    set title [lindex [split $text \n] 0]
+    set body [join [lrange [split $text \n] 1 end] \n]
+    if {![regexp {\.param first_index=\S+ count=\S+} $body] || ![regexp {(?n)^let count = \d+$} $body] || ![regexp {(?n)^tran (\S+) \S+$} $body -> step]} {
+        error "$deck: no segment parameters (.param first_index count, let count, tran) to set"
     }
-    set stop [expr {$first + ($count + 2.6) * $period + 5}]
-    set local [regsub {\.param first_index=\S+ count=\S+} $body ".param first_index=$start count=$count"]
-    set local [regsub {(?n)^let count = \d+$} $local "let count = $count"]
-    set local [regsub {(?n)^tran \S+ \S+$} $local "tran $step ${stop}n"]
-    set folder [file join $dir segment$segment]
-    file mkdir $folder
-    set channel [open [file join $folder run.sp] w]
-    puts $channel "$title, samples $start to [expr {$start + $count - 1}]"
-    puts $channel ".include \"$env(SIGNOFF_HEADER)\""
-    puts $channel ".include \"$env(SIGNOFF_NETLIST)\""
-    puts $channel $local
-    close $channel
-    lappend jobs [list $segment $start $folder [exec sh -c "cd '$folder' && exec ngspice -b run.sp > run.log 2>&1 & echo \$!"]]
-}
+    if {![regexp {(?n)^\.param .*period=(\d+)n} $body -> period] || ![regexp {(?n)^let first = (\d+)n$} $body -> first]} {
+        error "$deck: no period or first sample time"
+    }
 
-# wait for every segment, each on one thread
-set failed {}
-foreach job $jobs {
-    lassign $job segment start folder pid
-    while {[file isdirectory /proc/$pid]} {
-        after 2000
+    # parameters set for this run (signoff's --at), other than the segment's own
+    foreach line [regexp -all -inline -line {^\.param .*$} $body] {
+        foreach {match name} [regexp -all -inline {(\w+)=\S+} $line] {
+            set key SIGNOFF_[string toupper $name]
+            if {$name ni {first_index count} && [info exists ::env($key)]} {
+                set body [regsub -line "^(\\.param .*\\m$name)=\\S+" $body "\\1=$::env($key)"]
+            }
+        }
     }
-    set log [slurp [file join $folder run.log]]
-    if {[regexp -line {^(Error|ERROR|Fatal).*$|^.*simulation\(s\) aborted.*$|^.*failed!.*$} $log problem]} {
-        lappend failed "segment $segment: $problem"
-    } elseif {![file exists [file join $folder samples.txt]]} {
-        lappend failed "segment $segment: ngspice ended without writing samples.txt (killed or crashed), see [file join $folder run.log]"
+
+    set size [expr {($total + $segments - 1) / $segments}]
+    set jobs {}
+    for {set segment 0} {$segment < $segments} {incr segment} {
+        set start [expr {$segment * $size}]
+        set count [expr {min($size, $total - $start)}]
+        if {$count <= 0} {
+            break
+        }
+        set stop [expr {$first + ($count + 2.6) * $period + 5}]
+        set local [regsub {\.param first_index=\S+ count=\S+} $body ".param first_index=$start count=$count"]
+        set local [regsub {(?n)^let count = \d+$} $local "let count = $count"]
+        set local [regsub {(?n)^tran \S+ \S+$} $local "tran $step ${stop}n"]
+        set folder [file join $dir segment$segment]
+        file mkdir $folder
+        set channel [open [file join $folder run.sp] w]
+        puts $channel "$title, samples $start to [expr {$start + $count - 1}]"
+        puts $channel ".include \"$::env(SIGNOFF_HEADER)\""
+        puts $channel ".include \"$::env(SIGNOFF_NETLIST)\""
+        puts $channel $local
+        close $channel
+        lappend jobs [list $segment $start $folder [exec sh -c "cd '$folder' && exec ngspice -b run.sp > run.log 2>&1 & echo \$!"]]
     }
-}
-if {[llength $failed]} {
-    puts stderr [join $failed \n]
-    exit 1
+
+    # wait for every segment, each on one thread
+    set failed {}
+    foreach job $jobs {
+        lassign $job segment start folder pid
+        while {[file isdirectory /proc/$pid]} {
+            after 2000
+        }
+        set log [slurp [file join $folder run.log]]
+        if {[regexp -line {^(Error|ERROR|Fatal).*$|^.*simulation\(s\) aborted.*$|^.*failed!.*$} $log problem]} {
+            lappend failed "segment $segment: $problem"
+        } elseif {![file exists [file join $folder samples.txt]]} {
+            lappend failed "segment $segment: ngspice ended without writing samples.txt (killed or crashed), see [file join $folder run.log]"
+        }
+    }
+    if {[llength $failed]} {
+        error [join $failed \n]
+    }
+
+    merge $jobs samples samples.txt
+    if {[file exists [file join [lindex $jobs 0 2] track.txt]]} {
+        merge $jobs track track.txt
+    }
 }
 
 # one file of each kind for all segments, in sample order
 # A header value that differs between segments is taken at its least
 # (the narrowest track phase), except the supply, which is the first.
-proc merge {jobs kind name} {
-    global dir
+proc segments::merge {jobs kind name} {
+    set dir $::env(SIGNOFF_DIR)
     set rows {}
     set header {}
     set columns {}
@@ -140,9 +147,15 @@ proc merge {jobs kind name} {
     close $channel
 }
 
-merge $jobs samples samples.txt
-if {[file exists [file join [lindex $jobs 0 2] track.txt]]} {
-    merge $jobs track track.txt
+if {[info script] eq $::argv0} {
+    lassign $argv deck segments total mode
+    if {$mode eq "" || ![string is integer -strict $segments] || ![string is integer -strict $total] || $segments < 1} {
+        puts stderr "usage: segments.tcl DECK SEGMENTS SAMPLES typ|conv"
+        exit 2
+    }
+    if {[catch {segments::run $deck $segments $total} message]} {
+        puts stderr $message
+        exit 1
+    }
+    exec tclsh [file join $segments::here measure.tcl] $mode >@ stdout
 }
-
-exec tclsh [file join $here measure.tcl] $mode >@ stdout

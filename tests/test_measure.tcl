@@ -296,3 +296,76 @@ check "ideal crossings give zero DNL" {
     list [regexp -line {^missing_codes = 0$} $output] [regexp -line {^dnl_lsb = 0.0000$} $output]
 } "1 1"
 unset env(SIGNOFF_DIR)
+
+# agreement of model and transistor thresholds
+# codes of a converter with the given thresholds on the record laid at the ideal ones
+proc agreement_codes {thresholds {moves {}}} {
+    set codes {}
+    foreach level [adc::agreement_levels [ramp]] {
+        set code 0
+        foreach threshold $thresholds {
+            if {$level >= $threshold} {
+                incr code
+            }
+        }
+        lappend codes $code
+    }
+    foreach {index code} $moves {
+        lset codes $index $code
+    }
+    return $codes
+}
+check "agreement record has two samples a threshold and one past each end" {
+    set levels [adc::agreement_levels [ramp]]
+    list [llength $levels] [format %.6f [lindex $levels 0]] [format %.6f [lindex $levels 1]] [format %.6f [lindex $levels 2]] [format %.6f [lindex $levels end]]
+} "128 -0.396875 -0.390625 -0.384375 0.396875"
+check "equal converters agree within 0.25 LSB" {
+    set codes [agreement_codes [ramp]]
+    dict get [adc::agreement [ramp] $codes $codes] max_err
+} 0.25
+check "transistor threshold half an LSB high is 0.75" {
+    set model [agreement_codes [ramp]]
+    set transistor [agreement_codes [ramp {19 0.5}]]
+    set result [adc::agreement [ramp] $model $transistor]
+    list [dict get $result max_err] [lindex [dict get $result misses] 0 0]
+} "0.75 20"
+check "transistor threshold a whole LSB low is 1.25" {
+    set model [agreement_codes [ramp]]
+    set transistor [agreement_codes [ramp {29 -1.0}]]
+    dict get [adc::agreement [ramp] $model $transistor] max_err
+} 1.25
+check "a miss in the model counts as one in the transistors" {
+    set ideal [agreement_codes [ramp]]
+    set moved [agreement_codes [ramp {19 0.5}]]
+    list [dict get [adc::agreement [ramp] $moved $ideal] max_err] [dict get [adc::agreement [ramp] $ideal $moved] max_err]
+} "0.75 0.75"
+check "model table shifted by one row fails" {
+    set shifted [lrange [ramp] 1 end]
+    lappend shifted 0.4
+    set model {}
+    set transistor {}
+    foreach level [adc::agreement_levels $shifted] {
+        set code 0
+        foreach threshold $shifted {
+            if {$level >= $threshold} {incr code}
+        }
+        lappend model $code
+        lappend transistor [adc::ideal_code $level]
+    }
+    set result [adc::agreement $shifted $model $transistor]
+    list [dict get $result max_err] [llength [dict get $result misses]]
+} "1.25 63"
+check "end threshold crossed outside the record is 1 LSB" {
+    set ideal [agreement_codes [ramp]]
+    set low [adc::agreement [ramp] $ideal [agreement_codes [ramp] {0 1}]]
+    set high [adc::agreement [ramp] $ideal [agreement_codes [ramp] {127 62}]]
+    list [dict get $low max_err] [lindex [dict get $low misses] 0 0] [dict get $high max_err] [lindex [dict get $high misses] 0 0]
+} "1.0 1 1.0 63"
+check "agreement with a short record fails" {
+    set codes [agreement_codes [ramp]]
+    adc::agreement [ramp] [lrange $codes 0 end-1] $codes
+} "error: 127 model codes where 128 are needed"
+check "agreement with a garbled code fails" {
+    set codes [agreement_codes [ramp]]
+    adc::agreement [ramp] $codes [lreplace $codes 5 5 2x]
+} "error: transistor code '2x' is not a code"
