@@ -2,6 +2,8 @@ niata-fold power-down current
 .include ../spice/core.spice
 .include ../spice/niata_fold.spice
 .include fixture.spice
+* the routed encoder on vddd, from make encoder_cells
+.include ../build/flow/encoder_cells.spice
 
 * whole-converter run, see the note on options in the conversion bench
 .options klu bypass=1 itl4=40
@@ -22,5 +24,7 @@ meas tran isupa avg vsupa#branch from=155n to=355n
 meas tran isupd avg vsupd#branch from=155n to=355n
 let i_pd_ua = -(isupa + isupd) * 1e6
 echo "i_pd_ua = $&i_pd_ua"
+let i_vddd_ua = -isupd * 1e6
+echo "i_vddd_ua = $&i_vddd_ua"
 .endc
 .end

@@ -2,6 +2,8 @@ niata-fold power while converting
 .include ../spice/core.spice
 .include ../spice/niata_fold.spice
 .include fixture.spice
+* the routed encoder on vddd, from make encoder_cells
+.include ../build/flow/encoder_cells.spice
 
 * whole-converter run, see the note on options in the conversion bench
 .options klu bypass=1 itl4=40
@@ -24,5 +26,7 @@ meas tran prefn avg p_refn from=55n to=255n
 meas tran vsupply avg v(vdda) from=55n to=255n
 let p_mw = (-(isupa + isupd) * vsupply + prefp + prefn) * 1e3
 echo "p_mw = $&p_mw"
+let p_vddd_mw = -isupd * vsupply * 1e3
+echo "p_vddd_mw = $&p_vddd_mw"
 .endc
 .end

@@ -1,6 +1,7 @@
 niata-fold ramp at typical
 .include ../spice/core.spice
 .include ../spice/niata_fold.spice
+.include ../spice/encoder_cosim.spice
 .include fixture.spice
 
 .param vcm=1.2 period=10n tfirst=5n

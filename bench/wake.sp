@@ -1,6 +1,7 @@
 niata-fold wake-up from power-down
 .include ../spice/core.spice
 .include ../spice/niata_fold.spice
+.include ../spice/encoder_cosim.spice
 .include fixture.spice
 
 * whole-converter run, see the note on options in the conversion bench

@@ -42,11 +42,15 @@ module encoder (
     end
 
     // position within two folds
+    // The count leaves out fine_q[0], which only chooses the half: with it high
+    // the position is the count, with it low 31 less the count, which is the
+    // count inverted. No subtraction follows the count, to keep the path short
+    // at the slow cold corner.
     always_comb begin
         ones = '0;
-        for (int i = 0; i < 16; i++)
+        for (int i = 1; i < 16; i++)
             ones = ones + {4'd0, fine_q[i]};
-        position = fine_q[0] ? ones - 5'd1 : 5'd31 - ones;
+        position = fine_q[0] ? ones : ~ones;
     end
 
     // cycle pointer and range
