@@ -377,3 +377,61 @@ Ramp codes lost to small timing changes
    comparator's input with a residue that depends on the previous decisions of its
    neighbours. With the kick compensated, the ramp showed every code, but the compensation
    failed the mismatch run and was taken out.
+
+Model, encoder flow and record benches
+--------------------------------------
+
+Thresholds of the running converter
+   The agreement bench ran one record at tt, two samples at each of the model's thresholds
+   ± 0.25 LSB and one past each end, rising 0.5 LSB a sample, through the model and the
+   transistor converter (``signoff sim`` of the agreement bench, extracted core). The model
+   read every pair exactly. The transistors read 39 of the 63 thresholds as the model did; 16
+   of the others lay 0.25 to 0.75 LSB below the model's threshold and 7 as far above it, and
+   threshold 28 lay 0.75 to 1.25 LSB high, so code 28 was never read. The model's thresholds
+   are those of the threshold bench, which holds the input still, so the difference is the
+   circuit's: the comparators' kick on the ring and the held value's droop during the hold
+   phase move the running converter's thresholds, as the notes on the conversion bench above
+   describe. The model stays the model of the block benches, and the row is listed with its
+   figure until the comparators are isolated from the ring.
+
+Empty seed at a corner without mismatch
+   The sign-off command sets ``SIGNOFF_SEED`` to an empty string where a run has no mismatch
+   sample, and the first agreement run passed it to the model, which refused it. The record
+   scripts take seed 1 when the variable is empty.
+
+Negative hold memory at ss_cold
+   At ss_cold the track-and-hold's gain in alternating order, 0.982905, is almost all pedestal
+   slope, and the hold memory worked out from the two came to −2.35e-6. The model took only
+   memories from 0 to 1 and stopped. A small negative memory is a held value that overshoots
+   towards the new sample, so the model now takes any value between −1 and 1.
+
+Codes file in a missing folder
+   The model opens its codes file itself and stopped where the folder did not exist yet. The
+   runner makes the folder first.
+
+Unknown codes from time 0
+   With pd low from the start, Icarus could run the encoder's processes after the first edge
+   of pd, so the registers were never cleared and ``dout`` stayed unknown. The model clears the
+   encoder with a 1 ps pulse just after time 0, as a macro that starts asleep would be.
+
+Waveform files read at 3 ms a line
+   The first reader split each line character by character in SystemVerilog, which took about
+   two minutes for a 44,000-row tone under Icarus. Lines are now read with ``$sscanf`` and
+   checked word by word only when that read fails.
+
+Fast corner timed with the slow corner's parasitics
+   The encoder's figures after routing came from an OpenROAD session that read the routed
+   parasitics once, and only the first corner was annotated, so the fast corner's slack moved
+   by 3 to 20 ps against a session that reads them for each corner. The stock flow's own final
+   report has the same fault. ``flow/figures.tcl`` reads the parasitics once a corner.
+
+Encoder slower cold than hot
+   The first flow timed the slow corner with the kit's ss, 1.60 V, 100 C Liberty and closed with
+   0.345 ns of setup slack. The same routed block at ss, 1.60 V, −40 C missed setup by 1.42 ns,
+   because this kit's cells are slower cold at low supply, and with that Liberty as the flow's
+   slow corner the repaired block still missed by 1.044 ns. The path ran through the count of
+   the fine bits, six of the kit's full-adder cells at 1.2 to 1.4 ns each, and a subtraction
+   after it. The count now leaves out fine bit 0, which only chooses between the count and its
+   inverse, so no subtraction follows, and the flow maps the count to gates rather than to the
+   full-adder cells. The kit has no 0 C Liberty, so the flow keeps the −40 C one as its slow
+   corner, which bounds 0 C from the slow side, and closed with 1.458 ns of setup slack there.
