@@ -43,9 +43,12 @@ dynamic: $(COSIM) core_gds
 	signoff sim bench/dynamic.toml dynamic --corner tt --out build/dynamic
 	cat build/dynamic/spec/dynamic/tt/command.log
 
-# from the last sign-off run of make test
-datasheet:
+# from the last sign-off run of make test, which runs first in a fresh clone
+datasheet: build/signoff/niata-fold/report.json
 	tclsh scripts/datasheet.tcl
+
+build/signoff/niata-fold/report.json:
+	$(MAKE) test
 
 # conversion at the limits of the input common mode, where headroom binds
 conv_common_mode: $(COSIM) core_gds
@@ -75,7 +78,7 @@ flow:
 # the routed encoder's transistor netlist for the power-down and power benches
 encoder_cells: build/flow/encoder_cells.spice
 
-build/flow/encoder_cells.spice: rtl/encoder.sv flow/config.mk flow/constraint.sdc flow/encoder.tcl flow/encoder_spice.tcl flow/figures.tcl
+build/flow/encoder_cells.spice: rtl/encoder.sv flow/config.mk flow/constraint.sdc flow/encoder.tcl flow/encoder_spice.tcl flow/figures.tcl flow/work.tcl
 	tclsh flow/encoder.tcl
 	tclsh flow/encoder_spice.tcl
 

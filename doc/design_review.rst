@@ -44,8 +44,8 @@ Findings on the first plan
      - The encoder draws nothing in d_cosim, while its flip-flops leak about 1 µA at ff_hot.
      - medium
      - The routed encoder's transistor netlist goes on vddd in the pd and power benches.
-     - not built: the encoder is not routed yet, so ``signoff/pending`` says that the pd and
-       power figures exclude it
+     - pd at ff_hot and power at tt, with the routed encoder's cells on vddd (the flow's netlist
+       through ``make encoder_cells``)
    * - 5
      - The mismatch budget left out the folder tails and loads, which alone gave 5 mV of threshold
        spread. Yield of 28 of 30 was then near 2 %.
@@ -57,7 +57,7 @@ Findings on the first plan
        after a 49 MHz step.
      - high
      - Small folder devices behind the preamplifiers, time constants under 1 ns.
-     - conv bench's 49 MHz burst; the agreement row once the model exists
+     - conv bench's 49 MHz burst; the agreement row
    * - 7
      - At ss_cold and 0.9 V input neither device of the T/H gate conducts.
      - high
@@ -68,7 +68,8 @@ Findings on the first plan
        CPU minutes.
      - medium
      - 1/8 LSB steps in parallel segments, planned from a timed 20-clock run.
-     - the 20-clock timing in ``doc/cpu_time.rst``; the agreement bench is not built yet
+     - the 20-clock timing in ``doc/cpu_time.rst``; the agreement bench as finding 22 planned it
+       replaces the ramp, at 128 samples
    * - 9
      - A start-up circuit that senses vbn stays on in power-down and drives the mirror into the pd
        switch, hundreds of µA at ff_hot.
@@ -114,7 +115,7 @@ Findings on the revised plan
      - medium
      - 0.6 ns per stage, equal loads on all 28 preamplifiers, equal pole counts, and per-path
        settling in the model.
-     - not built: ``make dynamic`` and the SNDR row need the model
+     - ``make dynamic`` (``doc/dynamic.rst``) and the SNDR row on the model's per-path settling
    * - 14
      - A 90 Ω T/H switch and its dummies put about 3 pF on the clock, and a wide final driver
        leaks 0.5 to 0.75 µA at ff_hot.
@@ -153,8 +154,7 @@ built.
      - medium
      - The routed encoder's transistor netlist goes on vddd in the pd bench, with its inputs in
        their sleep state.
-     - not built: the encoder is not routed yet; ``signoff/pending`` says that the pd and power
-       figures exclude it
+     - pd at ff_hot with the routed encoder's cells on vddd, in power-down with the clock running
 
 Findings while building
 -----------------------
@@ -233,7 +233,7 @@ solver settings.
      - high
      - Two samples a threshold at ±0.25 LSB plus one past each end, through model and
        transistors on the same sample index, with equal reference sources.
-     - not built: the agreement bench needs the model
+     - agree at tt; the agreement measurement's tests, one with the model's table shifted by a row
    * - 23
      - A clean-clone CI run took 33 minutes with the model, agreement, flow and layout still
        missing. A whole-converter clock cost 34 s of CPU at tt.

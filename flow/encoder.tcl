@@ -1,28 +1,13 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root flow work.tcl]
 
 proc fail {message} {
     puts stderr "encoder flow: $message"
     exit 1
 }
 
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # work folder
-if {[llength $argv] > 0} {
-    set work [file normalize [lindex $argv 0]]
-} elseif {[info exists env(SIGNOFF_DIR)]} {
-    set work [file normalize $env(SIGNOFF_DIR)]
-} else {
-    set work [file join $root build flow]
-}
-if {[string first $root/ $work/] == 0 && [string first $root/build/ $work/] != 0} {
-    fail "$work lies in the repository outside build/"
-}
+set work [work_folder $root $argv]
 foreach name {FLOW_HOME PDK_ROOT} {
     if {![info exists env($name)] || ![file isdirectory $env($name)]} {
         fail "$name does not name a folder"

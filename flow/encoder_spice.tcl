@@ -1,15 +1,9 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root flow work.tcl]
 
 proc fail {message} {
     puts stderr "encoder netlist: $message"
     exit 1
-}
-
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # SPICE lines with their continuations joined
@@ -25,17 +19,7 @@ proc statements {text} {
     return $lines
 }
 
-# work folder, as for the flow
-if {[llength $argv] > 0} {
-    set work [file normalize [lindex $argv 0]]
-} elseif {[info exists env(SIGNOFF_DIR)]} {
-    set work [file normalize $env(SIGNOFF_DIR)]
-} else {
-    set work [file join $root build flow]
-}
-if {[string first $root/ $work/] == 0 && [string first $root/build/ $work/] != 0} {
-    fail "$work lies in the repository outside build/"
-}
+set work [work_folder $root $argv]
 set database [file join $work results sky130hd encoder base 6_final.odb]
 if {![file exists $database]} {
     fail "no routed database $database, run flow/encoder.tcl first"

@@ -2,6 +2,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here adc.tcl]
 source [file join $here mc_report.tcl]
 package require json
+package require csv
 
 namespace eval sheet {
     variable root [file dirname $here]
@@ -42,13 +43,18 @@ proc sheet::rows {config} {
 
 # worst value of each row, its corner and netlist, from spec/values.csv
 proc sheet::values {run} {
-    set lines [split [string trim [slurp [file join $run spec values.csv]]] \n]
+    set path [file join $run spec values.csv]
+    set lines [split [string trim [string map {\r ""} [slurp $path]]] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "[file join $run spec values.csv]: unexpected header '[lindex $lines 0]'"
+        error "$path: unexpected header '[lindex $lines 0]'"
     }
     set values [dict create]
     foreach line [lrange $lines 1 end] {
-        lassign [split $line ,] row where value unit netlist
+        set fields [csv::split $line]
+        if {[llength $fields] != 5} {
+            error "$path: '$line' has [llength $fields] fields, not 5"
+        }
+        lassign $fields row where value unit netlist
         dict lappend values $row [list $where $value $unit $netlist]
     }
     return $values
@@ -99,19 +105,44 @@ proc sheet::limit {row} {
 
 # where a row's figure comes from
 proc sheet::source {row netlist} {
-    set bench [lindex [split [dict get $row figure] .] 0]
-    switch -- $bench {
-        sndr { return "model, parameters from block benches" }
-        agree { return "model and extracted core" }
+    if {$netlist eq "layout"} {
+        return "extracted core"
+    }
+    switch -- [lindex [split [dict get $row figure] .] 0] {
+        typ - conv - thresholds - wake - pd - power {
+            return "transistors, extracted core, other blocks schematic"
+        }
+        sndr { return "model, from block benches with the extracted core" }
+        agree { return "model against transistors, extracted core" }
         logic { return "RTL, Icarus" }
         flow { return "routed netlist, OpenROAD" }
         encoder_cosim { return "RTL in d_cosim" }
+        default { return "schematic" }
     }
-    switch -- $netlist {
-        layout { return "extracted core" }
-        schematic { return "schematic" }
-        default { return $netlist }
+}
+
+# the worst value, or the range for a row with both bounds, and its corner
+proc sheet::result {entries row} {
+    set numbers [lmap entry $entries {lindex $entry 1}]
+    set unit [lindex $entries 0 2]
+    if {[llength [lsort -unique -real $numbers]] == 1 && [llength $entries] > 1} {
+        return [list "[number [lindex $numbers 0]] $unit" every]
     }
+    if {[dict get $row min] ne "" && [dict get $row max] ne ""} {
+        set sorted [lsort -real -index 1 $entries]
+        lassign [lindex $sorted 0] low_where low
+        lassign [lindex $sorted end] high_where high
+        return [list "[number $low] ($low_where) to [number $high] ($high_where) $unit" ""]
+    }
+    lassign [worst $entries $row] where value
+    return [list "[number $value] $unit" $where]
+}
+
+proc sheet::number {value} {
+    if {$value == round($value) && abs($value) < 1e6} {
+        return [expr {int(round($value))}]
+    }
+    return [format %.4g $value]
 }
 
 proc sheet::figure {path name} {
@@ -279,8 +310,9 @@ stopped while pd is high, the comparators keep their last decision." ""
     }
 
     lappend lines "Results" "-------" ""
-    lappend lines "Each row gives the worst value over its corners, the corner where it fell, and the netlist it\
-came from. Rows marked pending are listed in ``signoff/pending`` with their reason." ""
+    lappend lines "Each row gives the worst value over its corners and the corner where it fell (a row with two\
+bounds gives its range), and the netlist it came from. A row marked listed is not met and stands in\
+``signoff/pending`` with its reason and attempts." ""
     set table_rows {}
     foreach pair [list [list signoff/niata-fold.toml $values niata-fold] [list signoff/core.toml $core_values core]] {
         lassign $pair config config_values name
@@ -296,18 +328,17 @@ came from. Rows marked pending are listed in ``signoff/pending`` with their reas
             if {![dict exists $config_values $row_name]} {
                 set reason "not run"
                 if {[dict exists $pending "$name:spec:$row_name"]} {
-                    set reason "not met: [dict get $pending $name:spec:$row_name]"
+                    set reason "not run, listed"
                 }
                 lappend table_rows [list $label [limit $row] $reason "" ""]
                 continue
             }
-            set worst [worst [dict get $config_values $row_name] $row]
-            lassign $worst where value unit netlist
-            set status ""
+            lassign [result [dict get $config_values $row_name] $row] text where
             if {[dict exists $pending "$name:spec:$row_name"]} {
-                set status ", pending"
+                append text ", missed and listed"
             }
-            lappend table_rows [list $label [limit $row] "[format %.4g $value] $unit$status" $where [source $row $netlist]]
+            set netlist [lindex [dict get $config_values $row_name] 0 3]
+            lappend table_rows [list $label [limit $row] $text $where [source $row $netlist]]
         }
     }
     lappend lines [table {row limit result corner source} $table_rows] ""
@@ -336,7 +367,7 @@ front end and comparators as transistors, extracted core), the figures were dist
     set mc_rows {}
     foreach {key name} {dnl_lsb "max |DNL| (LSB)" inl_lsb "max |INL| (LSB)" least_step_mv "least threshold step (mV)" i_frontend_ua "front-end current (µA)" min_slope "least fine-signal gain"} {
         lassign [mc::spread [lmap sample $samples {dict get $sample $key}]] least middle largest
-        lappend mc_rows [list $name $least $middle $largest]
+        lappend mc_rows [list $name [format %.4g $least] [format %.4g $middle] [format %.4g $largest]]
     }
     lappend lines [table {figure least median greatest} $mc_rows] ""
     set free [llength [lsearch -all -exact [lmap sample $samples {dict get $sample free}] 1]]

@@ -41,7 +41,18 @@ proc encoder_bench {{waveform {}}} {
     }
     set plusargs [list +waveform=[file normalize $waveform] \
                       +niata_fold_params=[file join $root tests cases ideal_params.txt]]
-    bench encoder_bench failures $model_sources $plusargs
+
+    # A waveform file that the bench rejects is one failed check, with the
+    # reader's message. Any other stop is an error.
+    if {[catch {bench encoder_bench failures $model_sources $plusargs} result]} {
+        if {[regexp {^encoder_bench stopped: (.+?):(\d+): (.*); see } $result -> path line reason]
+                && [file normalize $path] eq [file normalize $waveform]} {
+            puts "encoder_bench rejected $path, line $line: $reason"
+            return 1
+        }
+        error $result
+    }
+    return $result
 }
 
 set mode [lindex $argv 0]

@@ -126,9 +126,12 @@ check "model refuses a missing waveform file" {
 check "model leaves no codes file after a stop" {file exists $model_codes} 0
 
 # the encoder bench stops on its own bad inputs
-check "encoder bench refuses a garbled waveform file" {
+check "encoder bench refuses a garbled waveform file as a failure" {
     exec tclsh $model_logic bench $cases/encoder_levels_garbled.txt
-} "error: encoder_bench stopped: *encoder_levels_garbled.txt:41: '1.18y' is not a number*"
-check "encoder bench refuses a truncated waveform file" {
+} "encoder_bench rejected *encoder_levels_garbled.txt, line 41: '1.18y' is not a number\nfailures = 1"
+check "encoder bench refuses a truncated waveform file as a failure" {
     exec tclsh $model_logic bench $cases/encoder_levels_truncated.txt
-} "error: encoder_bench stopped: *encoder_levels_truncated.txt:122: truncated, no end line*"
+} "encoder_bench rejected *encoder_levels_truncated.txt, line 122: truncated, no end line\nfailures = 1"
+check "encoder bench stops on a missing waveform file" {
+    exec tclsh $model_logic bench $cases/no_such_waveform.txt
+} "error: encoder_bench stopped: *no_such_waveform.txt*"

@@ -4,7 +4,9 @@ niata-fold is a 6-bit, 100 MS/s folding and interpolating ADC hard macro in SKY1
 supply-droop monitor. It converts a divided core-rail sample every 10 ns, sleeps on the pin `pd`
 between monitoring bursts and must wake within 200 ns. The analog blocks are hand-written SPICE
 on the kit's transistors and passives, and the encoder is synthesisable SystemVerilog that runs
-inside the whole-circuit transients through ngspice's d_cosim and Verilator.
+inside the whole-circuit transients through ngspice's d_cosim and Verilator, and as its routed
+standard cells in the power benches. A timed real-number SystemVerilog model of the macro, with
+the same encoder as its logic, serves chip simulations and the SNDR figure.
 
 ```
  vinp ┐ track_hold x2        28 preamps        4 folders        ring x4      16 fine StrongARM ┐
