@@ -11,11 +11,11 @@ niata-fold on a recorded waveform
 .options klu bypass=1 itl4=40
 
 * vd from the waveform file that the model reads too, about vcm
-* The stimulus sets lead, the waveform's samples ahead of the first one read
+* The stimulus sets leading, the waveform's samples ahead of the first one read
 * here, and gives vd as a function of time + shift, so that a run of samples
 * can start anywhere with the four samples before it as its settling clocks.
 .include $SIGNOFF_DIR/stimulus.inc
-.param shift={(lead + first_index - 4)*period}
+.param shift={(leading + first_index - 4)*period}
 vpd pd 0 0
 
 .control

@@ -7,82 +7,83 @@ kit's models as the sign-off command loads them.
 Sign-off run
 ------------
 
-The table lists every simulation of the final clean-clone run of ``.ci/run``, bench by bench,
-with its corners, mismatch samples and fault reruns. Each time is that run's wall time from its
-deck to the last write of its log, under the load of the whole run, so it overstates the CPU
-time where more runs than cores were going. The whole ``.ci/run`` took 35.7 minutes of wall time
-and 140.3 minutes of CPU (user and system), with one two-segment conversion run started by hand
-beside it for its first 20 minutes. A later clean-clone run of the same circuits, with nothing
-else on the machine, took 33.2 minutes of wall time and 136.1 minutes of CPU, and the next
-one 40.1 minutes and 159.6 minutes of CPU.
+The clean-clone ``.ci/run`` of the present design took @WALL@ minutes of wall time and
+@CPU@ minutes of CPU on this project's machine (8 cores, 24 GB), counted by a cpuacct control
+group around the whole run, so every process it started is in it, the parallel segments too.
+That is over the 200 CPU-minutes within which a machine with 2 cores would still finish inside
+CI's 120 minutes. Earlier runs recorded here 136 to 160 CPU-minutes of user and system time. The
+ramp and conversion segments run as background processes whose parent exits at once, so the
+child time that a parent's accounting reports (as ``time`` does) leaves them out, about
+90 CPU-minutes of whole-converter clocks. How those figures were counted is not recorded, so
+the earlier runs were probably over the budget too.
+
+The table splits the run by bench. The CPU of each bench is estimated from single runs of it on
+an otherwise idle machine, times its runs in the sign-off. Under the full load of the sign-off,
+with up to fifteen runs on eight cores, each run takes longer and the total rises to the figure
+above.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
      - runs
-     - wall minutes, sum
-     - longest run
+     - CPU minutes, estimated
+     - basis
    * - typ (tt, four segments of 32 samples)
      - 4
-     - 77.8
-     - 19.6
+     - 35
+     - 154 whole-converter clocks at about 13.5 s
+   * - agree (tt, block benches and four segments of 32 samples)
+     - 4 + 5
+     - 38
+     - 154 clocks, and the block benches of the model's parameters, 2.7 minutes
    * - conv (four corners, two segments of 21 samples)
      - 8
-     - 126.7
-     - 16.8
+     - 55
+     - 221 clocks at 13.5 to 16 s
    * - wake (four corners)
      - 4
-     - 35.5
-     - 9.1
-   * - pd (ff_hot)
-     - 1
-     - 4.2
-     - 4.2
-   * - power (tt)
-     - 1
-     - 6.9
-     - 6.9
-   * - thresholds (four corners, and each at 1.15 V and 1.25 V of common mode)
-     - 12
-     - 23.9
-     - 3.4
-   * - thresholds, mismatch (ss_cold, 30 samples)
      - 30
-     - 68.2
-     - 3.9
+     - about 32 active clocks each
+   * - pd (ff_hot) and power (tt), routed encoder on vddd
+     - 2
+     - 15.5
+     - 393 s and 540 s, against 251 s and 374 s with the cosimulated encoder
+   * - thresholds (four corners, each at 1.15 V and 1.25 V, 30 mismatch samples at ss_cold)
+     - 42
+     - 50
+     - 60 to 80 s a run
    * - track_hold (four corners)
      - 4
-     - 24.2
-     - 6.5
-   * - startup (four corners)
+     - 22
+     - about 300 s a run at tt, two thirds of it the tracking-lag sweep
+   * - sndr (four corners: block benches and the model)
+     - 4 × 6
+     - 13
+     - 160 to 200 s a corner
+   * - flow (make encoder_cells, and the sign-off's own run)
+     - 2
+     - 12
+     - about 6 minutes each on two cores
+   * - startup, comparator, logic, encoder_cosim, the drawn core
+     - 14
      - 4
-     - 0.7
-     - 0.2
-   * - comparator (ss_cold, ss_hot), encoder_cosim (tt)
-     - 3
-     - 0.2
-     - 0.1
-   * - fault reversed_table (thresholds, four corners)
-     - 4
-     - 5.5
-     - 1.4
-   * - fault dead_startup (startup, four corners)
-     - 4
-     - 1.0
-     - 0.3
-   * - drawn core: extraction, two benches at four corners, LVS fault
-     - 8
-     - 1.2
-     - 0.2
+     -
+   * - faults: ladder_unit_length (sndr, four corners), reversed_table (thresholds, four
+       corners), dead_startup, the encoder and model faults
+     - 20
+     - 20
+     -
 
-The whole run is near 36 minutes against the 30 minutes that CI aims at. The longest path is
-a ramp segment (20 minutes) or a conversion segment (17 minutes) started late, and the
-mismatch samples and the track-and-hold bench fill the cores in between. An earlier clean-clone
-run of this design, with a 58 µm T/H dummy and two ramp runs started by hand beside it, took
-44.1 minutes. A first clean-clone
-run with the conversion bench in four segments at each corner ran the machine out of memory,
-because each whole-converter run holds about 1 GB (``doc/failures.rst``).
+Whole-converter clocks (typ, agree, conv, wake) are about half of the run. One lever was tried
+and set aside: in a deck with XSPICE code models, such as the cosimulated encoder's bridges,
+ngspice sets trtol to 1, and ``.options xtrtol=7`` let the timestep control run as in the
+block benches. Eight conversion samples at tt then took 71.7 s of analysis against 132.1 s, on
+3,023 timepoints against 6,413, but three of the eight mid-code levels read one code apart
+from the default run, and the held differential near the hold edge moved by up to 28 mV. The
+converter's codes near its thresholds depend on the solver at that setting, so the whole-converter
+decks keep the default. Cutting whole-converter clocks that buy no coverage is the way back
+under 200 CPU-minutes, and it is not done yet.
 
 Whole-converter transient
 -------------------------

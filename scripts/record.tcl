@@ -3,11 +3,11 @@ source [file join $here adc.tcl]
 source [file join $here segments.tcl]
 
 # One waveform file drives the model and the transistor converter. It
-# starts with pd high for the first clock, then lead samples that cover the
+# starts with pd high for the first clock, then leading samples that cover the
 # model's wake-up and the encoder's masked captures, then the record.
 namespace eval record {
     variable here [file dirname [file normalize [info script]]]
-    variable lead 16
+    variable leading 16
     variable period 10.0
     variable first_edge 5.0
     variable common 1.2
@@ -30,11 +30,11 @@ proc record::row {time vd pd} {
 # DC levels, one a sample, each starting 1.2 ns after the edge that samples
 # the one before, as in the conversion bench
 proc record::levels {levels} {
-    variable lead
+    variable leading
     variable period
     variable first_edge
     variable release
-    set all [concat [lrepeat $lead [lindex $levels 0]] $levels]
+    set all [concat [lrepeat $leading [lindex $levels 0]] $levels]
     set previous [lindex $all 0]
     set rows [list [row 0 $previous 1] [row $release $previous 1] [row [expr {$release + 0.1}] $previous 0]]
     set edge $first_edge
@@ -53,12 +53,12 @@ proc record::levels {levels} {
 
 # a sine of vd, amplitude in volts and frequency in Hz, sampled every step ns
 proc record::tone {samples amplitude frequency step} {
-    variable lead
+    variable leading
     variable period
     variable first_edge
     variable release
-    set end [expr {$first_edge + ($lead + $samples + 2) * $period}]
-    set origin [expr {$first_edge + $lead * $period}]
+    set end [expr {$first_edge + ($leading + $samples + 2) * $period}]
+    set origin [expr {$first_edge + $leading * $period}]
     set rows {}
     set count [expr {int(ceil($end / $step))}]
     for {set i 0} {$i <= $count} {incr i} {
@@ -87,7 +87,7 @@ proc record::write_waveform {path rows} {
 
 # the same waveform as vd for the transistor decks
 proc record::write_stimulus {path rows} {
-    variable lead
+    variable leading
     variable common
     set points {}
     foreach row $rows {
@@ -98,7 +98,7 @@ proc record::write_stimulus {path rows} {
         lappend points "[format %.9g [expr {$time * 1e-9}]], [format %.9g [expr {$vinp - $vinn}]]"
     }
     set channel [open $path w]
-    puts $channel ".param lead=$lead"
+    puts $channel ".param leading=$leading"
     puts $channel "bvd vd_src 0 v={pwl(time + shift,"
     puts $channel "+ [join $points ",\n+ "])}"
     close $channel
@@ -107,13 +107,13 @@ proc record::write_stimulus {path rows} {
 # model codes of the record's samples, in sample order
 proc record::model {params waveform codes total seed} {
     variable here
-    variable lead
+    variable leading
     exec tclsh [file join $here model.tcl] $params $waveform $codes $seed >@ stdout 2>@ stderr
     lassign [adc::read_table $codes codes] header rows
     set result {}
     for {set index 0} {$index < $total} {incr index} {
-        set row [lindex $rows [expr {$lead + $index}]]
-        if {$row eq "" || int([dict get $row index]) != $lead + $index} {
+        set row [lindex $rows [expr {$leading + $index}]]
+        if {$row eq "" || int([dict get $row index]) != $leading + $index} {
             error "$codes: the model wrote no code for sample $index"
         }
         lappend result [dict create index $index vd [dict get $row vd] code [expr {int([dict get $row code])}]]

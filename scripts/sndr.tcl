@@ -16,7 +16,7 @@ namespace eval sndr {
     # Codes dropped at the start, with pd low from time 0. The bias wake
     # (wake_ns), the encoder's three masked captures and the two clocks of
     # latency all fall within them, and the host discards 20 after pd falls.
-    variable lead 32
+    variable leading 32
 }
 
 # CPU seconds of this process and of the children it has waited for
@@ -46,8 +46,8 @@ proc sndr::write_waveform {path} {
     variable first_edge_ns
     variable common_mode
     variable step_ns
-    variable lead
-    set last [expr {$lead + $samples - 1}]
+    variable leading
+    set last [expr {$leading + $samples - 1}]
     set end_ns [expr {$first_edge_ns + ($last + 3) * $period_ns}]
     set count [expr {int(round($end_ns / $step_ns)) + 1}]
     set channel [open $path w]
@@ -70,7 +70,7 @@ proc sndr::run {} {
     variable samples
     variable cycles
     variable period_ns
-    variable lead
+    variable leading
     foreach name {SIGNOFF_DIR SIGNOFF_CORNER} {
         if {![info exists ::env($name)]} {
             error "$name is not set: this script runs as a sign-off command bench"
@@ -88,8 +88,8 @@ proc sndr::run {} {
     set values [params::run $params]
     params::report $values
     set wake [lindex [dict get $values wake_ns] 0 0]
-    if {$wake + 5 * $period_ns > $lead * $period_ns} {
-        error "the bias wake of $wake ns and the encoder's five clocks outlast the $lead leading samples"
+    if {$wake + 5 * $period_ns > $leading * $period_ns} {
+        error "the bias wake of $wake ns and the encoder's five clocks outlast the $leading leading samples"
     }
     puts [format "parameter command: %.1f s" [expr {([clock milliseconds] - $start) / 1e3}]]
 
@@ -104,7 +104,7 @@ proc sndr::run {} {
               [expr {[dict get $after children] - [dict get $before children]}]]
 
     # the kept record must be the tone that was written
-    lassign [fft::read_codes $codes $lead $samples] record rows
+    lassign [fft::read_codes $codes $leading $samples] record rows
     foreach row $rows {
         set t_ns [expr {[dict get $row t_sample] * 1e9}]
         if {abs([dict get $row vd] - [input $t_ns]) > 1e-5} {

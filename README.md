@@ -27,11 +27,12 @@ comparators flag inputs beyond full scale. The code appears on `dout` two clocks
 
 The folding core (four folders and the interpolation ring) is drawn, and every bench that
 contains it simulates its extracted netlist (capacitance only). The other blocks are
-simulated as schematics with estimated wire loads. Unless a line says otherwise, every figure
-below was made by the sign-off run of a clean clone (`make test`, which runs
-`signoff run signoff/core.toml` and `signoff run signoff/niata-fold.toml`), and the worst value
-over the row's corners is given. Rows not met yet and parts not built yet are listed in
-`signoff/pending`, which CI prints.
+simulated as schematics with estimated wire loads, and the encoder runs as cosimulated logic,
+except in the power-down and power benches, which simulate its routed standard cells on vddd.
+Unless a line says otherwise, every figure below was made by the sign-off run of a clean clone
+(`make test`, which runs `signoff run signoff/core.toml` and `signoff run signoff/niata-fold.toml`),
+and the worst value over the row's corners is given. Rows not met yet are listed in
+`signoff/pending`, which CI prints. `doc/datasheet.rst` is generated from the same run.
 
 | row | limit | result | corner | source |
 |---|---|---|---|---|
@@ -41,13 +42,17 @@ over the row's corners is given. Rows not met yet and parts not built yet are li
 | no_missing_code | 0 | 0 | every | extracted core |
 | inl, endpoint line | 0.75 LSB | 0.152 LSB | ss_cold | extracted core |
 | mc_yield, samples free of missing codes | 28 of 30 | 30 of 30 | ss_cold | extracted core |
-| wake | 200 ns | 48 ns | ss_cold, ss_hot | extracted core |
-| pd_current | 5 µA | 0.58 µA, encoder excluded | ff_hot | extracted core |
+| wake | 200 ns | 48 ns | ss_cold | extracted core |
+| pd_current | 5 µA | 0.660 µA, of which the encoder 0.093 µA | ff_hot | extracted core, routed encoder |
 | bias_startup | started | started | every | schematic |
-| power | 7 mW | 4.985 mW, encoder excluded | tt | extracted core |
-| sndr, model_agreement | 33 dB, 0.25 LSB | not built | | model |
-| encoder_reset, unknown outputs | 0 | 0 | Icarus | RTL |
-| encoder_bench, encoder flow rows | | not built | | |
+| power | 7 mW | 5.324 mW, of which the encoder 0.323 mW | tt | extracted core, routed encoder |
+| sndr, 1,024 samples at 49.12 MHz | 33 dB | 37.41 dB (37.94 at ff_hot) | ss_hot | model |
+| model_agreement | 0.25 LSB | 1.25 LSB, missed: 39 of 63 thresholds agree | tt | model against extracted core |
+| encoder_bench, failures around the model | 0 | 0 | | RTL, Icarus |
+| encoder_reset, unknown outputs | 0 | 0 | | RTL, Icarus |
+| encoder_setup, encoder_hold | 0 ns | 1.458 ns, 0.209 ns | flow's ss −40 C and ff −40 C, 5 % derate | routed encoder |
+| encoder_routing, violations | 0 | 0 | | routed encoder |
+| sndr_stretch | 35 dB | 37.41 dB, met | ss_hot | model |
 | dnl_stretch | 0.4 LSB | 0.086 LSB, met | ss_cold | extracted core |
 
 The project adds rows of its own from the block budgets and the design review.
@@ -140,10 +145,35 @@ fine-signal gain from 1.430 to 1.732 (median 1.584).
 The INL row would not hold under mismatch. The specification judges DNL and INL at the nominal
 corners only.
 
+### Model and agreement
+
+`model/niata_fold.sv` is a timed real-number SystemVerilog model of the macro with its pins, and
+runs `rtl/encoder.sv` itself as its logic (`doc/model.rst`). Its parameters come from the threshold,
+track-and-hold, comparator, start-up and core settling benches, which the SNDR and agreement benches
+run again at their own corner. The model reads 37.41 to 37.94 dB of SNDR over the corners for a
+1,024-sample tone at 49.12 MHz, against 37.71 dB for an ideal 6-bit quantiser at the same
+amplitude; its comparator noise is an estimate from `.noise`.
+
+The agreement bench runs one waveform at the model's thresholds ± 0.25 LSB through the model and
+the transistors at tt. The model reads every pair exactly; the transistors read 39 of the 63
+thresholds as the model does, and the others lie 0.25 to 1.25 LSB away, in both directions. The
+model holds the thresholds of the threshold bench, which keeps the input still, while the running
+converter's thresholds move with the comparators' kick on the ring and the held value's droop,
+the mechanism of the conversion misses above. The row is listed with its figure. 256 tone samples
+through both (`make dynamic`, recorded in `doc/dynamic.rst`) differ by at most one code, on 85
+samples, and give 37.59 dB on the model against 33.56 dB on the transistors.
+
+### Encoder
+
+The encoder goes through the kit's stock OpenROAD flow for sky130hd (`flow/encoder.tcl`) with
+the slow corner at ss, 1.60 V, −40 C, because the kit's cells are slower cold than hot at low
+supply and the kit has no 0 C Liberty, and the fast corner at ff, 1.95 V, −40 C. It closes with
+1.458 ns of setup and 0.209 ns of hold slack under a 5 % derate, with no routing or antenna
+violation, in 214 cells (764 with taps and fill). The routed netlist, with the kit's cell SPICE,
+runs on vddd in the power-down and power benches (`make encoder_cells`).
+
 The sign-off verdict is `SIGNOFF OPEN` when everything that fails is listed in
-`signoff/pending`. The rows that need the behavioural model (SNDR, agreement, the encoder bench
-around the model) and the encoder's OpenROAD flow are not built. The power-down and power
-figures leave out the encoder, which runs as cosimulated logic and draws nothing from vddd.
+`signoff/pending`.
 
 ## Pins
 
@@ -179,14 +209,23 @@ decision rather than in reset.
 Other targets: `make conv`, `make thresholds`, `make wake`, `make pd`, `make power`,
 `make startup` (one bench at typical), `make mc` (30 mismatch samples of the threshold bench at
 1.62 V, slow, 0 C, printing each sample's thresholds and the spread of current, gain, DNL, INL
-and least step), `make conv_common_mode` (the conversion bench at 1.15 V and 1.25 V of input
-common mode at ss_cold and ss_hot), `make crossed` (block benches at the crossed corners of
-`doc/corners.rst`), `make layout` (the core's layout, then DRC, LVS, extraction and its row) and
-`make layout_png`.
+and least step), `make sndr` (the model's SNDR at typical, with its parameters from the block
+benches), `make agree` (model and transistors at the model's thresholds), `make dynamic` (256
+tone samples through transistors and model), `make logic` (the encoder's bench around the
+model, its reset test and the stock flow), `make flow` and `make encoder_cells` (the routed
+encoder and its transistor netlist), `make datasheet` (`doc/datasheet.rst` and its plots from
+the last sign-off run, which it runs first in a fresh clone), `make conv_common_mode` (the
+conversion bench at 1.15 V and 1.25 V of input common mode at ss_cold and ss_hot), `make crossed`
+(block benches at the crossed corners of `doc/corners.rst`), `make layout` (the core's layout,
+then DRC, LVS, extraction and its row) and `make layout_png`.
+
+The model runs alone with `tclsh scripts/model.tcl PARAMS WAVEFORM CODES ?SEED?` under Icarus
+Verilog; the file formats are in `doc/model.rst`.
 
 The project needs the tools of this machine image: ngspice 45 with d_cosim, Verilator, Icarus
-Verilog, Tcl 8.6, Magic, Netgen, KLayout (with its Python module for the picture) and the
-SKY130 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off
+Verilog, Tcl 8.6 with tcllib, Magic, Netgen, KLayout (with its Python module for the picture),
+OpenROAD, Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`, and the SKY130 kit under
+`$PDK_ROOT`. `.ci/run` installs gnuplot from the distribution for the datasheet's plots. It also needs `signoff`, the sign-off
 command installed on the machine, which runs every bench at the typical, slow and fast corners and
 holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. A
@@ -201,8 +240,10 @@ needs an estimated 15 GB of free memory.
 | spice/ | one subcircuit a file, with `core.spice` and `niata_fold.spice` as the levels above |
 | layout/ | the Magic script that draws the folding core, and the script for its picture |
 | rtl/ | the encoder and its cosimulation wrapper |
+| model/ | the timed real-number model, its waveform reader and the top that runs it |
+| flow/ | the stock flow's settings and constraints for the encoder, and the scripts that run it and write its transistor netlist |
 | bench/ | ngspice decks, one a bench, and the shared fixture |
-| scripts/ | measurements in Tcl, the cosimulation build |
+| scripts/ | measurements in Tcl, the model's parameters, runner and FFT, the record and datasheet scripts, the cosimulation build |
 | signoff/ | the sign-off configurations (the converter, the drawn core), the locked limits and the pending list |
 | tests/ | tests of the measurements, encoder testbenches, planted faults, test cases |
-| doc/ | design review, design failures, crossed corners, CPU times, block notes and the core's picture |
+| doc/ | datasheet, model reference, design review, design failures, crossed corners, the dynamic record, CPU times, block notes and pictures |
