@@ -7,9 +7,12 @@ kit's models as the sign-off command loads them.
 Sign-off run
 ------------
 
-The clean-clone ``.ci/run`` of the present design took @WALL@ minutes of wall time and
-@CPU@ minutes of CPU on this project's machine (8 cores, 24 GB), counted by a cpuacct control
+The clean-clone ``.ci/run`` of the present design took 66.7 minutes of wall time and
+370 minutes of CPU on this project's machine (8 cores, 24 GB), counted by a cpuacct control
 group around the whole run, so every process it started is in it, the parallel segments too.
+For 30 minutes of it a ``make typ`` in another fresh clone ran beside it, four more ngspice runs,
+which lengthened the wall time. The run before it, of the same benches with the machine to
+itself, took 58 minutes and about 350 CPU-minutes, counted from the machine's own CPU totals.
 That is over the 200 CPU-minutes within which a machine with 2 cores would still finish inside
 CI's 120 minutes. Earlier runs recorded here 136 to 160 CPU-minutes of user and system time. The
 ramp and conversion segments run as background processes whose parent exits at once, so the

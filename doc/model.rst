@@ -27,7 +27,8 @@ function of ``model/niata_fold.sv``.
        τ = 1/(2π ``hold_bandwidth_ghz``), updated exactly for a linear input on a 10 ps grid. It
        holds ``hold_edge_ps`` after the rising gated edge, where
        v\ :sub:`held,n` = (1 − m)(v\ :sub:`h` + p(v\ :sub:`h`)) + m v\ :sub:`held,n−1`, with p the
-       pedestal interpolated in its five-level table and m = ``hold_memory``. Tracking resumes
+       pedestal interpolated in its five-level table and m = ``hold_memory``, which lies between
+       −1 and 1 (a negative m is a held value that overshoots towards the new sample). Tracking resumes
        ``decision_ps`` after the falling gated edge
    * - thresholds
      - T\ :sub:`k` = s · crossing\ :sub:`k` + offset\ :sub:`k mod 16` / slope\ :sub:`k` for

@@ -229,9 +229,11 @@ OpenROAD, Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`, and the SKY130 kit
 command installed on the machine, which runs every bench at the typical, slow and fast corners and
 holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. A
-clean-clone `.ci/run` takes 33 to 40 minutes on 8 cores (`doc/cpu_time.rst`). Every
-whole-converter run holds about 1 GB, and up to fifteen of them can run at once, so the machine
-needs an estimated 15 GB of free memory.
+clean-clone `.ci/run` took 58 minutes on 8 cores and about 350 CPU-minutes, over the
+200 CPU-minutes that a machine with 2 cores needs to finish within CI's 120 minutes
+(`doc/cpu_time.rst`). Every whole-converter run holds about 1 GB, the power-down and power runs
+with the routed encoder 2.4 GB, and up to fifteen runs go at once, so the machine needs an
+estimated 16 GB of free memory.
 
 ## Layout of the repository
 
