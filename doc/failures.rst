@@ -399,6 +399,14 @@ Empty seed at a corner without mismatch
    sample, and the first agreement run passed it to the model, which refused it. The record
    scripts take seed 1 when the variable is empty.
 
+Rejected waveform files read as crashes
+   The encoder's bench stopped with the reader's message on a garbled or truncated waveform file,
+   and the logic bench then exited without a figure. The sign-off command takes a bench that
+   gives no value as a crash, which catches no planted fault, so the two waveform faults of the
+   encoder's bench were not caught in the first clean-clone run. A waveform file that the bench
+   rejects now counts as one failed check, printed with the reader's message, and any other stop
+   is still an error.
+
 Negative hold memory at ss_cold
    At ss_cold the track-and-hold's gain in alternating order, 0.982905, is almost all pedestal
    slope, and the hold memory worked out from the two came to −2.35e-6. The model took only

@@ -151,8 +151,9 @@ corners only.
 runs `rtl/encoder.sv` itself as its logic (`doc/model.rst`). Its parameters come from the threshold,
 track-and-hold, comparator, start-up and core settling benches, which the SNDR and agreement benches
 run again at their own corner. The model reads 37.41 to 37.94 dB of SNDR over the corners for a
-1,024-sample tone at 49.12 MHz, against 37.71 dB for an ideal 6-bit quantiser at the same
-amplitude; its comparator noise is an estimate from `.noise`.
+1,024-sample tone at 49.12 MHz, about what an ideal 6-bit quantiser gives at that amplitude,
+because it holds the small static errors of the block benches and none of the dynamic errors of
+the running transistors below. Its comparator noise is an estimate from `.noise`.
 
 The agreement bench runs one waveform at the model's thresholds ± 0.25 LSB through the model and
 the transistors at tt. The model reads every pair exactly; the transistors read 39 of the 63
@@ -170,7 +171,10 @@ the slow corner at ss, 1.60 V, −40 C, because the kit's cells are slower cold 
 supply and the kit has no 0 C Liberty, and the fast corner at ff, 1.95 V, −40 C. It closes with
 1.458 ns of setup and 0.209 ns of hold slack under a 5 % derate, with no routing or antenna
 violation, in 214 cells (764 with taps and fill). The routed netlist, with the kit's cell SPICE,
-runs on vddd in the power-down and power benches (`make encoder_cells`).
+runs on vddd in the power-down and power benches (`make encoder_cells`). The kit's cell SPICE
+gives its transistors no junction areas. In a scratch run of the encoder alone at ff, 100 C, a
+copy of the cells with drain and source areas of 0.29 µm per µm of width leaked 0.0690 µA
+against 0.0675 µA without them.
 
 The sign-off verdict is `SIGNOFF OPEN` when everything that fails is listed in
 `signoff/pending`.
