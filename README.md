@@ -172,9 +172,9 @@ supply and the kit has no 0 C Liberty, and the fast corner at ff, 1.95 V, −40 
 1.458 ns of setup and 0.209 ns of hold slack under a 5 % derate, with no routing or antenna
 violation, in 214 cells (764 with taps and fill). The routed netlist, with the kit's cell SPICE,
 runs on vddd in the power-down and power benches (`make encoder_cells`). The kit's cell SPICE
-gives its transistors no junction areas. In a scratch run of the encoder alone at ff, 100 C, a
-copy of the cells with drain and source areas of 0.29 µm per µm of width leaked 0.0690 µA
-against 0.0675 µA without them.
+gives its transistors no junction areas. In a scratch run of the first routed netlist (146 cells)
+alone at ff, 100 C, a copy of the cells with drain and source areas of 0.29 µm per µm of width
+leaked 0.0690 µA against 0.0675 µA without them.
 
 The sign-off verdict is `SIGNOFF OPEN` when everything that fails is listed in
 `signoff/pending`.
