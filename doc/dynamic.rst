@@ -11,8 +11,10 @@ eight parallel segments of 32 samples, each after four settling clocks. The run 
 Result
 ------
 
-One run at tt, ``signoff sim bench/dynamic.toml dynamic --corner tt`` (``make dynamic``), on the
-present design with the extracted folding core and the cosimulated encoder:
+One run at tt, ``signoff sim bench/dynamic.toml dynamic --corner tt`` (``make dynamic``), with the
+extracted folding core and the cosimulated encoder. The encoder's count of the fine bits was
+rewritten after this run to shorten its slow path; the new count gives the same code for every
+input (the encoder's benches), so the figures stand for the present design:
 
 .. list-table::
    :header-rows: 1

@@ -109,8 +109,11 @@ proc sheet::source {row netlist} {
         return "extracted core"
     }
     switch -- [lindex [split [dict get $row figure] .] 0] {
-        typ - conv - thresholds - wake - pd - power {
+        typ - conv - thresholds - wake {
             return "transistors, extracted core, other blocks schematic"
+        }
+        pd - power {
+            return "transistors, extracted core, routed encoder cells, other blocks schematic"
         }
         sndr { return "model, from block benches with the extracted core" }
         agree { return "model against transistors, extracted core" }
