@@ -1,5 +1,6 @@
 strongarm comparator: decision time, kickback and noise estimate
 .include ../spice/strongarm.spice
+.include ../spice/bias.spice
 
 .param vcm=1.2
 .param vsmall=2m
@@ -11,6 +12,11 @@ strongarm comparator: decision time, kickback and noise estimate
 vdda vdda 0 {vdd}
 vdrv vdrv 0 {vdd}
 vhalf half 0 {vdd/2}
+vpd pd 0 0
+
+* tail bias, on a supply of its own so i(vdda) is the comparator's
+vddb vddb 0 {vdd}
+xbias pd vbn vddb 0 bias
 
 * clock from an inverter driver, 5 ns reset then 5 ns evaluation
 vclksrc clksrc 0 pulse({vdd} 0 5n {tedge} {tedge} {5n-tedge} 10n)
@@ -36,7 +42,7 @@ vsrcn srcn 0 pwl(0 {vcm-vsmall/2}
 rsrcp srcp inp {rsource}
 rsrcn srcn inn {rsource}
 
-xdut inp inn clk q qb done vdda 0 strongarm
+xdut inp inn clk q qb done vbn vdda 0 strongarm
 
 * loads: encoder input gates and the done tree
 xloadqn qload q 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -46,20 +52,29 @@ xloadqbp qbload qb vdrv vdrv sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 xloaddn doneload done 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xloaddp doneload done vdrv vdrv sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* linearised input pair for the noise estimate
-* The pair and tail repeat the cell's sizes, with the tail on and the integration
-* nodes held 0.2 V below vdd, about halfway through their integration swing.
+* linearised preamplifier and latch input pair for the noise estimate
+* The preamplifier repeats the cell's stage in its bias, and the latch pair
+* repeats the cell's sizes with the tail on and the integration nodes held
+* 0.2 V below vdd, about halfway through their integration swing.
 vdm dm 0 dc 0 ac 1
 elinp linp lcm dm 0 0.5
 elinn linn lcm dm 0 -0.5
 vlcm lcm 0 {vcm}
+xlampp lln linp lamptail 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xlampn llp linn lamptail 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xlneutp llp linp llp 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlneutn lln linn lln 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlamptail1 lamptail vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlamptail2 lamptail vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlloadp vddb llp 0 sky130_fd_pr__res_high_po_0p69 l=40
+xlloadn vddb lln 0 sky130_fd_pr__res_high_po_0p69 l=40
 vltail ltailgate 0 {vdd}
 vlxp lxp 0 {vdd-0.2}
 vlxn lxn 0 {vdd-0.2}
 vsensep lxp lxpd 0
 vsensen lxn lxnd 0
-xlinp lxpd linp ltail 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xlinn lxnd linn ltail 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xlinp lxpd llp ltail 0 sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlinn lxnd lln ltail 0 sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xltail ltail ltailgate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 hdiffp nout nmid vsensep 1
 hdiffn nmid 0 vsensen -1
@@ -192,8 +207,25 @@ let fbw = 1/(2*tint)
 save all
 noise v(nout) vdm dec 50 1e5 $&fbw
 setplot noise2
-let noise_uv_rms = inoise_total*1e6
+
+* preamplifier gain and bandwidth into the latch pair
+* The output noise over the window is referred to the input through the
+* low-frequency gain, since the preamplifier's pole lies inside the window.
+ac dec 50 1e6 1e11
+let again = abs(v(llp) - v(lln))
+let tgain = abs(v(nout))
+let amp_gain = -1
+let amp_f3 = -1
+let total_gain = -1
+meas ac amp_gain find again at=1e6
+meas ac total_gain find tgain at=1e6
+let noise_uv_rms = noise2.onoise_total / total_gain * 1e6
 echo "noise_uv_rms = $&noise_uv_rms"
+let corner = amp_gain / sqrt(2)
+meas ac amp_f3 when again=$&corner fall=1
+let amp_tau_ps = 1e12 / (2 * 3.14159265 * amp_f3)
+echo "amp_gain = $&amp_gain"
+echo "amp_tau_ps = $&amp_tau_ps"
 .endc
 
 .end

@@ -19,24 +19,24 @@ rinp vinps vinp 50
 rinn vinns vinn 50
 xladder refp refn pd t2 t4 t6 t8 t10 t12 t14 t16 t18 t20 t22 t24 t26 t28 t30 t32 t34 t36 t38 t40 t42 t44 t46 t48 t50 t52 t54 t56 t58 t60 t62 vdda ladder
 xpre0 vinp vinn t8 t56 p0p p0n vbn vdda 0 preamp
-xdum0 p0p p0n vdda 0 comp_dummy
+xdum0 p0p p0n vbn vdda 0 comp_dummy
 xpre4 vinp vinn t16 t48 p4p p4n vbn vdda 0 preamp
-xdum4 p4p p4n vdda 0 comp_dummy
+xdum4 p4p p4n vbn vdda 0 comp_dummy
 xpre8 vinp vinn t24 t40 p8p p8n vbn vdda 0 preamp
-xdum8 p8p p8n vdda 0 comp_dummy
+xdum8 p8p p8n vbn vdda 0 comp_dummy
 xpre12 vinp vinn t32 t32 p12p p12n vbn vdda 0 preamp
-xdum12 p12p p12n vdda 0 comp_dummy
+xdum12 p12p p12n vbn vdda 0 comp_dummy
 xpre16 vinp vinn t40 t24 p16p p16n vbn vdda 0 preamp
-xdum16 p16p p16n vdda 0 comp_dummy
+xdum16 p16p p16n vbn vdda 0 comp_dummy
 xpre20 vinp vinn t48 t16 p20p p20n vbn vdda 0 preamp
-xdum20 p20p p20n vdda 0 comp_dummy
+xdum20 p20p p20n vbn vdda 0 comp_dummy
 xpre24 vinp vinn t56 t8 p24p p24n vbn vdda 0 preamp
-xdum24 p24p p24n vdda 0 comp_dummy
+xdum24 p24p p24n vbn vdda 0 comp_dummy
 xfold p0p p0n p4p p4n p8p p8n p12p p12n p16p p16n p20p p20n p24p p24n f0p f0n vbn vdda 0 folder
 * one cell alone: a copy of preamp 12 on pair 3, the other pairs saturated in cancelling pairs
 xpre12c vinp vinn t32 t32c q3p q3n vbn vdda 0 preamp
 vt32c t32c t32 0
-xdumc q3p q3n vdda 0 comp_dummy
+xdumc q3p q3n vbn vdda 0 comp_dummy
 vhi hi 0 {vdd}
 vlo lo 0 '{vdd}-0.45'
 xfoldc hi lo hi lo hi lo q3p q3n lo hi lo hi lo hi c0p c0n vbn vdda 0 folder

@@ -104,53 +104,53 @@ cw_r29 r29 0 8f
 cw_r30 r30 0 8f
 cw_r31 r31 0 8f
 
-* comparator inputs as they sit in reset, on their own supply
-xfine0 r0 r16 vddc 0 comp_dummy
-xfine1 r1 r17 vddc 0 comp_dummy
-xfine2 r2 r18 vddc 0 comp_dummy
-xfine3 r3 r19 vddc 0 comp_dummy
-xfine4 r4 r20 vddc 0 comp_dummy
-xfine5 r5 r21 vddc 0 comp_dummy
-xfine6 r6 r22 vddc 0 comp_dummy
-xfine7 r7 r23 vddc 0 comp_dummy
-xfine8 r8 r24 vddc 0 comp_dummy
-xfine9 r9 r25 vddc 0 comp_dummy
-xfine10 r10 r26 vddc 0 comp_dummy
-xfine11 r11 r27 vddc 0 comp_dummy
-xfine12 r12 r28 vddc 0 comp_dummy
-xfine13 r13 r29 vddc 0 comp_dummy
-xfine14 r14 r30 vddc 0 comp_dummy
-xfine15 r15 r31 vddc 0 comp_dummy
-xcoarse0 p8p p8n vddc 0 comp_dummy
-xcoarse1 p12p p12n vddc 0 comp_dummy
-xcoarse2 p16p p16n vddc 0 comp_dummy
-xrange0 p4p p4n vddc 0 comp_dummy
-xrange1 p20p p20n vddc 0 comp_dummy
+* comparator input stages, on their own supply
+xfine0 r0 r16 vbn vddc 0 comp_dummy
+xfine1 r1 r17 vbn vddc 0 comp_dummy
+xfine2 r2 r18 vbn vddc 0 comp_dummy
+xfine3 r3 r19 vbn vddc 0 comp_dummy
+xfine4 r4 r20 vbn vddc 0 comp_dummy
+xfine5 r5 r21 vbn vddc 0 comp_dummy
+xfine6 r6 r22 vbn vddc 0 comp_dummy
+xfine7 r7 r23 vbn vddc 0 comp_dummy
+xfine8 r8 r24 vbn vddc 0 comp_dummy
+xfine9 r9 r25 vbn vddc 0 comp_dummy
+xfine10 r10 r26 vbn vddc 0 comp_dummy
+xfine11 r11 r27 vbn vddc 0 comp_dummy
+xfine12 r12 r28 vbn vddc 0 comp_dummy
+xfine13 r13 r29 vbn vddc 0 comp_dummy
+xfine14 r14 r30 vbn vddc 0 comp_dummy
+xfine15 r15 r31 vbn vddc 0 comp_dummy
+xcoarse0 p8p p8n vbn vddc 0 comp_dummy
+xcoarse1 p12p p12n vbn vddc 0 comp_dummy
+xcoarse2 p16p p16n vbn vddc 0 comp_dummy
+xrange0 p4p p4n vbn vddc 0 comp_dummy
+xrange1 p20p p20n vbn vddc 0 comp_dummy
 
 * dummy comparator inputs on the other preamps
-xdummy0 p0p p0n vddc 0 comp_dummy
-xdummy1 p1p p1n vddc 0 comp_dummy
-xdummy2 p2p p2n vddc 0 comp_dummy
-xdummy3 p3p p3n vddc 0 comp_dummy
-xdummy5 p5p p5n vddc 0 comp_dummy
-xdummy6 p6p p6n vddc 0 comp_dummy
-xdummy7 p7p p7n vddc 0 comp_dummy
-xdummy9 p9p p9n vddc 0 comp_dummy
-xdummy10 p10p p10n vddc 0 comp_dummy
-xdummy11 p11p p11n vddc 0 comp_dummy
-xdummy13 p13p p13n vddc 0 comp_dummy
-xdummy14 p14p p14n vddc 0 comp_dummy
-xdummy15 p15p p15n vddc 0 comp_dummy
-xdummy17 p17p p17n vddc 0 comp_dummy
-xdummy18 p18p p18n vddc 0 comp_dummy
-xdummy19 p19p p19n vddc 0 comp_dummy
-xdummy21 p21p p21n vddc 0 comp_dummy
-xdummy22 p22p p22n vddc 0 comp_dummy
-xdummy23 p23p p23n vddc 0 comp_dummy
-xdummy24 p24p p24n vddc 0 comp_dummy
-xdummy25 p25p p25n vddc 0 comp_dummy
-xdummy26 p26p p26n vddc 0 comp_dummy
-xdummy27 p27p p27n vddc 0 comp_dummy
+xdummy0 p0p p0n vbn vddc 0 comp_dummy
+xdummy1 p1p p1n vbn vddc 0 comp_dummy
+xdummy2 p2p p2n vbn vddc 0 comp_dummy
+xdummy3 p3p p3n vbn vddc 0 comp_dummy
+xdummy5 p5p p5n vbn vddc 0 comp_dummy
+xdummy6 p6p p6n vbn vddc 0 comp_dummy
+xdummy7 p7p p7n vbn vddc 0 comp_dummy
+xdummy9 p9p p9n vbn vddc 0 comp_dummy
+xdummy10 p10p p10n vbn vddc 0 comp_dummy
+xdummy11 p11p p11n vbn vddc 0 comp_dummy
+xdummy13 p13p p13n vbn vddc 0 comp_dummy
+xdummy14 p14p p14n vbn vddc 0 comp_dummy
+xdummy15 p15p p15n vbn vddc 0 comp_dummy
+xdummy17 p17p p17n vbn vddc 0 comp_dummy
+xdummy18 p18p p18n vbn vddc 0 comp_dummy
+xdummy19 p19p p19n vbn vddc 0 comp_dummy
+xdummy21 p21p p21n vbn vddc 0 comp_dummy
+xdummy22 p22p p22n vbn vddc 0 comp_dummy
+xdummy23 p23p p23n vbn vddc 0 comp_dummy
+xdummy24 p24p p24n vbn vddc 0 comp_dummy
+xdummy25 p25p p25n vbn vddc 0 comp_dummy
+xdummy26 p26p p26n vbn vddc 0 comp_dummy
+xdummy27 p27p p27n vbn vddc 0 comp_dummy
 
 * sixteen comparators for the offset search, at the ring's common mode
 * They stand beside the front end, so each carries its own mismatch draw.
@@ -164,59 +164,59 @@ xdrvp clkoff clksrc vdrv vdrv sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.6
 * A set state on each latch spares every operating point a gmin search.
 .nodeset v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0 v(q8)=0 v(q9)=0 v(q10)=0 v(q11)=0 v(q12)=0 v(q13)=0 v(q14)=0 v(q15)=0
 
-.subckt offset_cell clk q srcp srcn vdda vssa
+.subckt offset_cell clk q srcp srcn vbn vdda vssa
 rsrcp srcp inp {rsource}
 rsrcn srcn inn {rsource}
-xcomp inp inn clk q qb done vdda vssa strongarm
+xcomp inp inn clk q qb done vbn vdda vssa strongarm
 .ends
 vop0 op0 0 dc 1.25
 von0 on0 0 dc 1.25
-xoffset0 clkoff q0 op0 on0 vddc 0 offset_cell
+xoffset0 clkoff q0 op0 on0 vbn vddc 0 offset_cell
 vop1 op1 0 dc 1.25
 von1 on1 0 dc 1.25
-xoffset1 clkoff q1 op1 on1 vddc 0 offset_cell
+xoffset1 clkoff q1 op1 on1 vbn vddc 0 offset_cell
 vop2 op2 0 dc 1.25
 von2 on2 0 dc 1.25
-xoffset2 clkoff q2 op2 on2 vddc 0 offset_cell
+xoffset2 clkoff q2 op2 on2 vbn vddc 0 offset_cell
 vop3 op3 0 dc 1.25
 von3 on3 0 dc 1.25
-xoffset3 clkoff q3 op3 on3 vddc 0 offset_cell
+xoffset3 clkoff q3 op3 on3 vbn vddc 0 offset_cell
 vop4 op4 0 dc 1.25
 von4 on4 0 dc 1.25
-xoffset4 clkoff q4 op4 on4 vddc 0 offset_cell
+xoffset4 clkoff q4 op4 on4 vbn vddc 0 offset_cell
 vop5 op5 0 dc 1.25
 von5 on5 0 dc 1.25
-xoffset5 clkoff q5 op5 on5 vddc 0 offset_cell
+xoffset5 clkoff q5 op5 on5 vbn vddc 0 offset_cell
 vop6 op6 0 dc 1.25
 von6 on6 0 dc 1.25
-xoffset6 clkoff q6 op6 on6 vddc 0 offset_cell
+xoffset6 clkoff q6 op6 on6 vbn vddc 0 offset_cell
 vop7 op7 0 dc 1.25
 von7 on7 0 dc 1.25
-xoffset7 clkoff q7 op7 on7 vddc 0 offset_cell
+xoffset7 clkoff q7 op7 on7 vbn vddc 0 offset_cell
 vop8 op8 0 dc 1.25
 von8 on8 0 dc 1.25
-xoffset8 clkoff q8 op8 on8 vddc 0 offset_cell
+xoffset8 clkoff q8 op8 on8 vbn vddc 0 offset_cell
 vop9 op9 0 dc 1.25
 von9 on9 0 dc 1.25
-xoffset9 clkoff q9 op9 on9 vddc 0 offset_cell
+xoffset9 clkoff q9 op9 on9 vbn vddc 0 offset_cell
 vop10 op10 0 dc 1.25
 von10 on10 0 dc 1.25
-xoffset10 clkoff q10 op10 on10 vddc 0 offset_cell
+xoffset10 clkoff q10 op10 on10 vbn vddc 0 offset_cell
 vop11 op11 0 dc 1.25
 von11 on11 0 dc 1.25
-xoffset11 clkoff q11 op11 on11 vddc 0 offset_cell
+xoffset11 clkoff q11 op11 on11 vbn vddc 0 offset_cell
 vop12 op12 0 dc 1.25
 von12 on12 0 dc 1.25
-xoffset12 clkoff q12 op12 on12 vddc 0 offset_cell
+xoffset12 clkoff q12 op12 on12 vbn vddc 0 offset_cell
 vop13 op13 0 dc 1.25
 von13 on13 0 dc 1.25
-xoffset13 clkoff q13 op13 on13 vddc 0 offset_cell
+xoffset13 clkoff q13 op13 on13 vbn vddc 0 offset_cell
 vop14 op14 0 dc 1.25
 von14 on14 0 dc 1.25
-xoffset14 clkoff q14 op14 on14 vddc 0 offset_cell
+xoffset14 clkoff q14 op14 on14 vbn vddc 0 offset_cell
 vop15 op15 0 dc 1.25
 von15 on15 0 dc 1.25
-xoffset15 clkoff q15 op15 on15 vddc 0 offset_cell
+xoffset15 clkoff q15 op15 on15 vbn vddc 0 offset_cell
 
 .control
 save half vdrv q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vd r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 r18 r19 r20 r21 r22 r23 r24 r25 r26 r27 r28 r29 r30 r31 p4p p4n p8p p8n p12p p12n p16p p16n p20p p20n xpreamp4.taila xpreamp20.tailb vdda#branch vrefp#branch

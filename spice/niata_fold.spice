@@ -75,56 +75,56 @@ cw_r30 r30 vssa 8f
 cw_r31 r31 vssa 8f
 
 * fine comparators on the ring
-xfine0 r0 r16 latch fine0 fineb0 done0 vdda vssa strongarm
-xfine1 r1 r17 latch fine1 fineb1 done1 vdda vssa strongarm
-xfine2 r2 r18 latch fine2 fineb2 done2 vdda vssa strongarm
-xfine3 r3 r19 latch fine3 fineb3 done3 vdda vssa strongarm
-xfine4 r4 r20 latch fine4 fineb4 done4 vdda vssa strongarm
-xfine5 r5 r21 latch fine5 fineb5 done5 vdda vssa strongarm
-xfine6 r6 r22 latch fine6 fineb6 done6 vdda vssa strongarm
-xfine7 r7 r23 latch fine7 fineb7 done7 vdda vssa strongarm
-xfine8 r8 r24 latch fine8 fineb8 done8 vdda vssa strongarm
-xfine9 r9 r25 latch fine9 fineb9 done9 vdda vssa strongarm
-xfine10 r10 r26 latch fine10 fineb10 done10 vdda vssa strongarm
-xfine11 r11 r27 latch fine11 fineb11 done11 vdda vssa strongarm
-xfine12 r12 r28 latch fine12 fineb12 done12 vdda vssa strongarm
-xfine13 r13 r29 latch fine13 fineb13 done13 vdda vssa strongarm
-xfine14 r14 r30 latch fine14 fineb14 done14 vdda vssa strongarm
-xfine15 r15 r31 latch fine15 fineb15 done15 vdda vssa strongarm
+xfine0 r0 r16 latch fine0 fineb0 done0 vbn vdda vssa strongarm
+xfine1 r1 r17 latch fine1 fineb1 done1 vbn vdda vssa strongarm
+xfine2 r2 r18 latch fine2 fineb2 done2 vbn vdda vssa strongarm
+xfine3 r3 r19 latch fine3 fineb3 done3 vbn vdda vssa strongarm
+xfine4 r4 r20 latch fine4 fineb4 done4 vbn vdda vssa strongarm
+xfine5 r5 r21 latch fine5 fineb5 done5 vbn vdda vssa strongarm
+xfine6 r6 r22 latch fine6 fineb6 done6 vbn vdda vssa strongarm
+xfine7 r7 r23 latch fine7 fineb7 done7 vbn vdda vssa strongarm
+xfine8 r8 r24 latch fine8 fineb8 done8 vbn vdda vssa strongarm
+xfine9 r9 r25 latch fine9 fineb9 done9 vbn vdda vssa strongarm
+xfine10 r10 r26 latch fine10 fineb10 done10 vbn vdda vssa strongarm
+xfine11 r11 r27 latch fine11 fineb11 done11 vbn vdda vssa strongarm
+xfine12 r12 r28 latch fine12 fineb12 done12 vbn vdda vssa strongarm
+xfine13 r13 r29 latch fine13 fineb13 done13 vbn vdda vssa strongarm
+xfine14 r14 r30 latch fine14 fineb14 done14 vbn vdda vssa strongarm
+xfine15 r15 r31 latch fine15 fineb15 done15 vbn vdda vssa strongarm
 
 * coarse comparators on preamps 16, 32 and 48
-xcoarse0 p8p p8n latch coarse0 coarseb0 done16 vdda vssa strongarm
-xcoarse1 p12p p12n latch coarse1 coarseb1 done17 vdda vssa strongarm
-xcoarse2 p16p p16n latch coarse2 coarseb2 done18 vdda vssa strongarm
+xcoarse0 p8p p8n latch coarse0 coarseb0 done16 vbn vdda vssa strongarm
+xcoarse1 p12p p12n latch coarse1 coarseb1 done17 vbn vdda vssa strongarm
+xcoarse2 p16p p16n latch coarse2 coarseb2 done18 vbn vdda vssa strongarm
 
 * range comparators on preamps 0 and 64
-xrange0 p4p p4n latch range0 rangeb0 done19 vdda vssa strongarm
-xrange1 p20p p20n latch range1 rangeb1 done20 vdda vssa strongarm
+xrange0 p4p p4n latch range0 rangeb0 done19 vbn vdda vssa strongarm
+xrange1 p20p p20n latch range1 rangeb1 done20 vbn vdda vssa strongarm
 
 * comparator inputs on the other preamps, for equal settling
-xdummy0 p0p p0n vdda vssa comp_dummy
-xdummy1 p1p p1n vdda vssa comp_dummy
-xdummy2 p2p p2n vdda vssa comp_dummy
-xdummy3 p3p p3n vdda vssa comp_dummy
-xdummy5 p5p p5n vdda vssa comp_dummy
-xdummy6 p6p p6n vdda vssa comp_dummy
-xdummy7 p7p p7n vdda vssa comp_dummy
-xdummy9 p9p p9n vdda vssa comp_dummy
-xdummy10 p10p p10n vdda vssa comp_dummy
-xdummy11 p11p p11n vdda vssa comp_dummy
-xdummy13 p13p p13n vdda vssa comp_dummy
-xdummy14 p14p p14n vdda vssa comp_dummy
-xdummy15 p15p p15n vdda vssa comp_dummy
-xdummy17 p17p p17n vdda vssa comp_dummy
-xdummy18 p18p p18n vdda vssa comp_dummy
-xdummy19 p19p p19n vdda vssa comp_dummy
-xdummy21 p21p p21n vdda vssa comp_dummy
-xdummy22 p22p p22n vdda vssa comp_dummy
-xdummy23 p23p p23n vdda vssa comp_dummy
-xdummy24 p24p p24n vdda vssa comp_dummy
-xdummy25 p25p p25n vdda vssa comp_dummy
-xdummy26 p26p p26n vdda vssa comp_dummy
-xdummy27 p27p p27n vdda vssa comp_dummy
+xdummy0 p0p p0n vbn vdda vssa comp_dummy
+xdummy1 p1p p1n vbn vdda vssa comp_dummy
+xdummy2 p2p p2n vbn vdda vssa comp_dummy
+xdummy3 p3p p3n vbn vdda vssa comp_dummy
+xdummy5 p5p p5n vbn vdda vssa comp_dummy
+xdummy6 p6p p6n vbn vdda vssa comp_dummy
+xdummy7 p7p p7n vbn vdda vssa comp_dummy
+xdummy9 p9p p9n vbn vdda vssa comp_dummy
+xdummy10 p10p p10n vbn vdda vssa comp_dummy
+xdummy11 p11p p11n vbn vdda vssa comp_dummy
+xdummy13 p13p p13n vbn vdda vssa comp_dummy
+xdummy14 p14p p14n vbn vdda vssa comp_dummy
+xdummy15 p15p p15n vbn vdda vssa comp_dummy
+xdummy17 p17p p17n vbn vdda vssa comp_dummy
+xdummy18 p18p p18n vbn vdda vssa comp_dummy
+xdummy19 p19p p19n vbn vdda vssa comp_dummy
+xdummy21 p21p p21n vbn vdda vssa comp_dummy
+xdummy22 p22p p22n vbn vdda vssa comp_dummy
+xdummy23 p23p p23n vbn vdda vssa comp_dummy
+xdummy24 p24p p24n vbn vdda vssa comp_dummy
+xdummy25 p25p p25n vbn vdda vssa comp_dummy
+xdummy26 p26p p26n vbn vdda vssa comp_dummy
+xdummy27 p27p p27n vbn vdda vssa comp_dummy
 
 * bias and clocks
 xbias pd vbn vdda vssa bias

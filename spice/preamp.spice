@@ -9,6 +9,13 @@ xta outp ta taila vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.5
 xtb outn tb tailb vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xinn outp inn tailb vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* neutralisers on the held inputs, off
+* Each carries two overlaps to the opposite output, so half the input
+* device's width cancels its drain overlap at every corner, and the held
+* value no longer follows the outputs' settling.
+xneutp outp inp outp vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xneutn outn inn outn vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * tails, two 10 uA units a pair
 * One unit a pair left the output pole near 0.85 ns with a comparator input on
 * the node, so the current was doubled and the loads cut to keep the gain.
