@@ -2,6 +2,7 @@ clock generator with the track-and-hold pair and comparators on its clocks
 .include ../spice/clock_gen.spice
 .include ../spice/track_hold.spice
 .include ../spice/strongarm.spice
+.include ../spice/bias.spice
 
 * clock generator supply on its own, for its current
 vcg vdda_cg 0 {vdd}
@@ -16,6 +17,11 @@ rclk clk_src clk 50
 vpd pd_src 0 pwl(0 0 80n 0 80.2n {vdd} 305n {vdd} 305.2n 0 343n 0 343.2n {vdd} 360n {vdd} 360.2n 0)
 rpd pd_src pd 1k
 
+* comparator tail bias, on a supply of its own
+vddb vddb 0 {vdd}
+vpdb pdb 0 0
+xbias pdb vbn vddb 0 bias
+
 * three comparators on the comparator clock, 2 mV from their thresholds
 * 2 mV is the input of the comparator decision row, so a normal cycle waits
 * for as slow a decision as that row allows. One comparator sees +2 mV and
@@ -29,9 +35,9 @@ rcmp_odd_p cmp_lo cmp_odd_p 2k
 rcmp_odd_n cmp_hi cmp_odd_n 2k
 rcmp20_p cmp_hi cmp20_p 2k
 rcmp20_n cmp_lo cmp20_n 2k
-xcmp_even cmp_even_p cmp_even_n latch q_even qb_even decided_even vdda 0 strongarm
-xcmp_odd cmp_odd_p cmp_odd_n latch q_odd qb_odd decided_odd vdda 0 strongarm
-xcmp20 cmp20_p cmp20_n latch q20 qb20 decided20 vdda 0 strongarm
+xcmp_even cmp_even_p cmp_even_n latch q_even qb_even decided_even vbn vdda 0 strongarm
+xcmp_odd cmp_odd_p cmp_odd_n latch q_odd qb_odd decided_odd vbn vdda 0 strongarm
+xcmp20 cmp20_p cmp20_n latch q20 qb20 decided20 vbn vdda 0 strongarm
 
 * clock pins of the other 18 comparators
 vpinn pinn 0 0.3

@@ -178,6 +178,40 @@ Comparator slowest at cold
    row is listed. W=3 L=0.4 gave 998 ps and W=4 L=0.4 1015 ps. With the preamplifier
    neutralisation the W=4 L=0.3 latch cost the ramp codes 7 and 60, and with the kick
    compensation it failed the mismatch run (see "Comparator reset kick on the ring").
+   Behind the input preamplifier (gain 3.4 to 3.8), whose load keeps the latch's kick off the
+   ring and which divides the latch's offset, the W=4 L=0.3 cross-coupled pairs and a W=8
+   L=0.3 latch input pair decide in 617 ps at ss_cold and 530 ps at ss_hot, and the ramp at tt
+   shows every code (``signoff sim`` of the comparator and ramp benches).
+
+Noise estimate of a two-stage comparator
+   The estimate integrated the input-referred noise of the latch pair up to 1/(2 t), t being
+   the integration time. Behind the preamplifier the integration time fell to 38 to 54 ps, and
+   the input-referred density of the latch, divided by a preamplifier gain that falls above
+   300 MHz, gave 1.4 to 1.6 mV. The bench now integrates the output noise of the linearised
+   preamplifier and latch pair over the same window and refers it to the input through their
+   low-frequency gain: 403 µV at ss_cold and 483 µV at ss_hot.
+
+Comparator input stage as a load on the ring
+   The first cut of the comparator's input preamplifier had a W=16 L=0.5 pair, biased all the
+   time. The StrongARM pair it replaced had sat in reset with its tail off through the settling
+   phase, about 15 fF on each ring node, while the biased pair loaded every ring node and,
+   through the dummies, every preamplifier output with about 50 fF. A copy of the conversion
+   deck at ss_cold that wrote the ring and the preamplifier outputs out (``ngspice`` on the
+   run folder of ``signoff sim`` of the conversion bench, samples 31 to 39) showed the fine
+   signals still moving by 10 to 14 mV/ns at the evaluation, 4.5 ns after the hold edge, and
+   settling with a time constant near 2 ns, while the held differential moved by at most
+   2.1 mV and the ladder taps by 0.3 mV in the last nanosecond. Tone samples 35 to 39 read two
+   codes towards the previous sample (5 misses, against 4 before the preamplifier). The pair
+   is now W=8 L=0.4 with W=4 L=0.15 neutralisers, which gave no miss at ss_cold and ss_hot and
+   every ramp code at tt (``signoff sim`` of the conversion and ramp benches).
+
+Neutralisers on the hold node cost bandwidth
+   The off NMOS neutralisers on the 28 preamplifiers' held inputs add gate area to each hold
+   node. At W=4 L=0.5 the track-and-hold bench at ss_cold read a bandwidth of 0.904 GHz and a
+   held gain of 0.9955, at W=4 L=0.15 0.945 GHz and 0.9917, against 1.02 GHz and 0.9829
+   without them. The hold capacitor went from 7 × 7 to 5 × 5 µm, which gave 1.005 GHz, a lag
+   spread of 26.14 ps and a held gain of 0.9847 (``signoff sim`` of the track-and-hold bench).
+   The bandwidth row is met and the held gain is listed, about where it was before.
 
 Front end
 ---------

@@ -3,10 +3,10 @@
 * input preamplifier
 * It keeps the latch's reset and evaluation kicks off the ring, and divides
 * the latch's offset by its gain of about 3.5.
-xampp ln inp amptail vssa sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 8 um2 each for about 3.5 mV offset sigma
-xampn lp inn amptail vssa sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xneutp lp inp lp vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ off, its two overlaps cancel the drain overlap of xampp
-xneutn ln inn ln vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xampp ln inp amptail vssa sky130_fd_pr__nfet_01v8 w=8 l=0.4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 3.2 um2, a light load on the ring
+xampn lp inn amptail vssa sky130_fd_pr__nfet_01v8 w=8 l=0.4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xneutp lp inp lp vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ off, its two overlaps cancel the drain overlap of xampp
+xneutn ln inn ln vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xamptail1 amptail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two 10 uA units, as in the preamps
 xamptail2 amptail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xampload_p vdda lp vssa sky130_fd_pr__res_high_po_0p69 l=40  $ 20.0 kohm, 0.2 V below vdda

@@ -11,7 +11,7 @@ xdummy_p out track out vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=1
 xdummy_n out track_b out vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * hold capacitor, about 100 fF beside the preamp gates
-xhold out vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xhold out vssa sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * wire loads
 cw_out out vssa 20f  $ 200 um to the 28 preamps
