@@ -157,7 +157,7 @@ xdummy27 p27p p27n vbn vddc 0 comp_dummy
 .param rsource=5k tedge=100p
 vdrv vdrv 0 {vdd}
 vhalf half 0 {vdd/2}
-vclksrc clksrc 0 pulse({vdd} 0 1n {tedge} {tedge} 2n 3n)
+vclksrc clksrc 0 pulse({vdd} 0 4n {tedge} {tedge} 2n 6n)
 xdrvn clkoff clksrc 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdrvp clkoff clksrc vdrv vdrv sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
@@ -221,20 +221,22 @@ xoffset15 clkoff q15 op15 on15 vbn vddc 0 offset_cell
 .control
 save half vdrv q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vd r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 r18 r19 r20 r21 r22 r23 r24 r25 r26 r27 r28 r29 r30 r31 p4p p4n p8p p8n p12p p12n p16p p16n p20p p20n xpreamp4.taila xpreamp20.tailb vdda#branch vrefp#branch
 
-* offset search, one decision every 3 ns within a single transient
+* offset search, one decision every 6 ns within a single transient
 * The inputs are altered at stops between decisions, because a fresh
-* operating point for each step costs six seconds.
+* operating point for each step costs six seconds. Each step leaves 4 ns, six
+* time constants of the comparator's preamplifier at ss_hot, between the new
+* input and the evaluation; with 1 ns a step read offsets up to 4.7 mV wrong.
 let low = vector(16)*0 - 32e-3
 let high = vector(16)*0 + 32e-3
 let searcherrors = 0
 stop when time = 0.5n
 let step = 0
 repeat 10
-  let when = 3n*(step + 1)
+  let when = 6n*(step + 1)
   stop when time = $&when
   let step = step + 1
 end
-tran 50p 30.2n
+tran 50p 60.2n
 
 * inputs at the ring common mode before the first decision
 let last = length(time) - 1
