@@ -376,3 +376,95 @@ margins are estimates.
      - low at the review, high as run
      - Route clk symmetrically past both inputs, or as 28.
      - mismatch run of the threshold bench (its offset search does not include the layout)
+
+Review of the comparator input preamplifier and the neutralisers
+----------------------------------------------------------------
+
+A reviewer with no part in the change was given the requirements and the change alone (the
+comparator's input preamplifier and latch, the dummies, the preamplifiers' neutralisers, the
+5 × 5 µm hold capacitor and the clock generator's bench with comparators on its clock) and
+asked to break it. Each finding below was shown with a run, made with ``signoff sim`` on the
+project or on a copy of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 34
+     - The threshold bench's offset search took a decision every 3 ns and changed the inputs
+       1 ns before each evaluation, about 1.6 time constants of the new preamplifier. Eight
+       comparators with known offsets from −7.3 to 11.3 mV read −7.97 to 16.03 mV at ss_cold,
+       six of them wrong by up to 4.7 mV, and the 480 offsets of the mismatch run took 17
+       values, the search's own step boundaries. With a 10 ns clock every offset was read
+       within 0.08 mV. The old comparator erred by up to 1.3 mV on the 3 ns clock.
+     - high
+     - The search now takes a decision every 6 ns and leaves 4 ns, six time constants at
+       ss_hot, between the new input and the evaluation.
+     - mismatch run of the threshold bench at ss_cold (``make mc``), mc_yield
+   * - 35
+     - No bench measured the held value's move or the ring against its DC value, so the
+       1.9 mV limit was unproven. A copy of the conversion deck read 1.69 mV at ss_hot
+       (5.75 mV before the change) and 1.75 mV at ss_cold over ten samples, about 10 % inside
+       the limit.
+     - medium
+     - The pairs of samples and the two rows ``hold_droop`` and ``dynamic_error`` in the
+       conversion bench.
+     - conv at every corner
+   * - 36
+     - The comparator preamplifier adds a pole of 627 ps at ss_cold and 659 ps at ss_hot
+       against the 0.6 ns per stage of the settling budget, its biased input and the
+       neutralisers slow each front-end preamplifier from 0.72 to 0.88 ns at ss_cold, and the
+       core settling bench, from which the model takes its settling, had no comparator load.
+     - medium
+     - The core settling bench now carries a comparator input stage on every ring pair and
+       preamplifier output: 1.38 ns at tt against 0.49 ns. The model's SNDR at ss_hot fell
+       from 37.4 to 34.6 dB, inside the 33 dB row and under the 35 dB stretch row. The
+       settling budget is not met, as before the change.
+     - sndr at every corner; the dynamic-error row
+   * - 37
+     - The 23 dummies are biased like the comparators' preamplifiers, so 44 stages draw
+       20 µA each and power at tt rose from 5.32 to 6.68 mW against the 7 mW row, beyond the
+       0.8 mW budget line.
+     - medium
+     - None yet. Equal loads on the 28 preamplifiers need a biased dummy. The margin is
+       0.32 mW.
+     - power at tt
+   * - 38
+     - At the lowest ring common mode (0.95 V at ss_hot) the comparator noise estimate reads
+       496.8 µV against 500 µV; the bench runs at 1.2 V (482.6 µV).
+     - medium to low
+     - None yet. The margin is noted in the datasheet's comparator rows.
+     - comparator at ss_hot with ``--at vcm=0.95``
+   * - 39
+     - The common-mode kick still reaches the input: 59 mV single-ended through 2 kΩ at
+       evaluation and 25 mV at reset, against 369 mV before; the differential kick fell from
+       93.7 to 3.7 mV.
+     - low to medium
+     - None. Whether the common-mode residue moves the ring differentials is what the
+       dynamic-error row measures.
+     - conv at every corner (``dynamic_error``)
+   * - 40
+     - The start-up bench loads vbn with 168 tail units; the design now has 256. With 256 the
+       bias settled in 75.3 ns at ss_cold and 82.2 ns at ff_hot, against 100 ns.
+     - low
+     - None yet for the bench; the wake bench runs the whole converter with every tail.
+     - wake at every corner
+   * - 41
+     - In the clock generator's bench the done path and the timeout return to track within
+       30 ps of each other at every corner, so the row's margin comes from the timeout, and a
+       reset at the timeout would cut off near-threshold decisions at ss_cold.
+     - low
+     - The comparators are not reset at the timeout (the reset in the track phase was not
+       needed). The row holds the timeout cycle at 2.82 ns at ss_cold.
+     - clock_gen at every corner (``timeout_track_width``)
+   * - 42
+     - The held gain moved further out at ff_hot (1.0076 against 1.0059) and the lag spread
+       is 26.14 ps at ss_cold. The pending list still named rows that the change now meets.
+     - low
+     - The pending lines carry the new figures; rows now met are removed.
+     - track_hold at every corner; the sign-off run's pending check
