@@ -3,16 +3,21 @@ niata-fold conversion of levels and a 49 MHz burst
 .include ../spice/niata_fold.spice
 .include ../spice/encoder_cosim.spice
 .include fixture.spice
+.include front_end.spice
 
 .param vcm=1.2 period=10n tfirst=5n
-.param first_index=0 count=42
+.param first_index=0 count=58
 .param shift={first_index*period}
 
 * whole-converter run, see the note on options below
-.options klu bypass=1 itl4=40
+.options klu bypass=0 itl4=40 reltol=1e-4
 
 * mid-code levels in alternating order, levels beyond full scale, a sample
-* 0.02 LSB above threshold 40 followed by a full-scale step, then the tone
+* 0.02 LSB above threshold 40 followed by a full-scale step, the dynamic pairs,
+* then the tone
+* Each pair holds 0.3 LSB above threshold 24, 33, 40 or 48 after a sample half a
+* fold above it and again after one half a fold below, so that every fine
+* comparator decided the opposite way before the two.
 * The stimulus is a function of time + shift, so a run of samples can start
 * anywhere with the four samples before it as its settling clocks.
 bvd vd_src 0 v={pwl(time + shift,
@@ -29,24 +34,54 @@ bvd vd_src 0 v={pwl(time + shift,
 + 236.1n, 0.60000, 246.0n, 0.60000, 246.1n, -0.60000, 256.0n, -0.60000,
 + 256.1n, 0.80000, 266.0n, 0.80000, 266.1n, -0.80000, 276.0n, -0.80000,
 + 276.1n, 0.10025, 286.0n, 0.10025, 286.1n, -0.39000, 296.0n, -0.39000,
-+ 296.1n, 0.00000, 1u, 0.00000)
-+ + (time + shift > 301n ? 0.39*sin(2*pi*49.21875meg*(time + shift - 301n)) : 0)}
++ 296.1n, 0.10375, 306.0n, 0.10375, 306.1n, -0.09625, 316.0n, -0.09625,
++ 316.1n, -0.29625, 326.0n, -0.29625, 326.1n, -0.09625, 336.0n, -0.09625,
++ 336.1n, 0.21625, 346.0n, 0.21625, 346.1n, 0.01625, 356.0n, 0.01625,
++ 356.1n, -0.18375, 366.0n, -0.18375, 366.1n, 0.01625, 376.0n, 0.01625,
++ 376.1n, 0.30375, 386.0n, 0.30375, 386.1n, 0.10375, 396.0n, 0.10375,
++ 396.1n, -0.09625, 406.0n, -0.09625, 406.1n, 0.10375, 416.0n, 0.10375,
++ 416.1n, 0.40375, 426.0n, 0.40375, 426.1n, 0.20375, 436.0n, 0.20375,
++ 436.1n, 0.00375, 446.0n, 0.00375, 446.1n, 0.20375, 456.0n, 0.20375,
++ 456.1n, 0.00000, 1u, 0.00000)
++ + (time + shift > 461n ? 0.39*sin(2*pi*49.21875meg*(time + shift - 461n)) : 0)}
 vpd pd 0 0
 
-* KLU halves the solver time of this size of circuit. Devices whose terminals
-* have not moved are bypassed, and up to 40 iterations are tried before a
-* timepoint is cut. Together they took a third off a whole-converter run.
+* the front end alone at a DC held input, for the ring's static values
+* Its ladder takes its own 20 ohm from each reference source, so it sees the
+* macro's reference at DC without loading the macro's pins, and its own supply
+* wire keeps its current off the macro's vdda.
+vfront_p front_p 0 {vcm}
+vfront_n front_n 0 {vcm}
+rfront_refp refp_src front_refp 20
+rfront_refn refn_src front_refn 20
+rfront_supply supa front_vdda 0.2
+xfront front_p front_n front_refp front_refn pd front_vdda vssa front_end
+
+.csparam first_sample={first_index}
+
+* KLU halves the solver time of this size of circuit, and up to 40 iterations
+* are tried before a timepoint is cut. The default reltol settles the hold and
+* ring nodes near 1.2 V only within about 1.2 mV: two runs of the same pair
+* samples split differently gave the largest droop as 1.9 and 3.3 mV and the
+* largest dynamic error as 0.27 and 0.18 LSB, against 0.81 mV and 0.22 LSB
+* with reltol ten times tighter and bypass off, which doubles the run time.
 
 .control
-save inp_src inn_src xadc.vhp xadc.vhn xadc.track dout0 dout1 dout2 dout3 dout4 dout5 ovr vdda
-tran 100p 486n
+save inp_src inn_src xadc.vhp xadc.vhn xadc.track xadc.latch dout0 dout1 dout2 dout3 dout4 dout5 ovr vdda
+save xadc.r0 xadc.r1 xadc.r2 xadc.r3 xadc.r4 xadc.r5 xadc.r6 xadc.r7 xadc.r8 xadc.r9 xadc.r10 xadc.r11 xadc.r12 xadc.r13 xadc.r14 xadc.r15 xadc.r16 xadc.r17 xadc.r18 xadc.r19 xadc.r20 xadc.r21 xadc.r22 xadc.r23 xadc.r24 xadc.r25 xadc.r26 xadc.r27 xadc.r28 xadc.r29 xadc.r30 xadc.r31
+save xfront.r0 xfront.r1 xfront.r2 xfront.r3 xfront.r4 xfront.r5 xfront.r6 xfront.r7 xfront.r8 xfront.r9 xfront.r10 xfront.r11 xfront.r12 xfront.r13 xfront.r14 xfront.r15 xfront.r16 xfront.r17 xfront.r18 xfront.r19 xfront.r20 xfront.r21 xfront.r22 xfront.r23 xfront.r24 xfront.r25 xfront.r26 xfront.r27 xfront.r28 xfront.r29 xfront.r30 xfront.r31
+tran 100p 646n
+set tranplot = $curplot
 let period = 10n
 let first = 45n
-let count = 42
+let count = 58
 let settle = 10n
 echo "niata-fold samples" > samples.txt
 .include read_codes.inc
 .include read_track.inc
+let pair_first = 26
+let pair_count = 16
+.include read_dynamic.inc
 
 .endc
 .end

@@ -40,10 +40,12 @@ above.
      - 4 + 5
      - 38
      - 154 clocks, and the block benches of the model's parameters, 2.7 minutes
-   * - conv (four corners, two segments of 21 samples)
+   * - conv (four corners, two segments of 29 samples)
      - 8
-     - 55
-     - 221 clocks at 13.5 to 16 s
+     - 285
+     - 285 clocks and 144 operating points of the whole converter with the front-end copy,
+       at reltol 1e-4 with bypass off for the dynamic figures; 71.3 minutes at tt (37 minutes
+       of wall time), on a machine shared with other runs, against 27.4 at the default reltol
    * - wake (four corners)
      - 4
      - 30

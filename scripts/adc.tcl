@@ -437,3 +437,71 @@ proc adc::agreement {thresholds model transistor} {
     }
     return [dict create max_err $worst misses $misses levels $levels]
 }
+
+# dynamic accuracy of the pair samples
+
+proc adc::require_columns {rows names} {
+    if {[llength $rows] == 0} {
+        error "no pair samples"
+    }
+    foreach row $rows {
+        foreach name $names {
+            if {![dict exists $row $name]} {
+                error "pair sample [dict get $row index]: no $name column"
+            }
+        }
+    }
+}
+
+# largest move of the held differential from just after the hold edge to
+# the evaluation
+proc adc::hold_droop {rows} {
+    require_columns $rows {hold_early hold_eval}
+    set worst {}
+    foreach row $rows {
+        set droop [expr {[dict get $row hold_eval] - [dict get $row hold_early]}]
+        if {$worst eq "" || abs($droop) > abs([dict get $worst droop])} {
+            set worst [dict create index [expr {int([dict get $row index])}] droop $droop early [dict get $row hold_early] late [dict get $row hold_eval]]
+        }
+    }
+    return $worst
+}
+
+# Each fine signal at the evaluation against its DC value for the same held
+# input, referred to vd through the DC slope of the fine signal nearest its
+# crossing, from the copy's values at the held input and step volts of vd
+# above it.
+proc adc::dynamic_error {rows step} {
+    variable lsb
+    set names {}
+    for {set k 0} {$k < 16} {incr k} {
+        lappend names fine$k dc$k up$k
+    }
+    require_columns $rows $names
+    if {![string is double -strict $step] || $step <= 0} {
+        error "'$step' is not a step of vd"
+    }
+    set worst {}
+    foreach row $rows {
+        set index [expr {int([dict get $row index])}]
+        set nearest 0
+        for {set k 1} {$k < 16} {incr k} {
+            if {abs([dict get $row dc$k]) < abs([dict get $row dc$nearest])} {
+                set nearest $k
+            }
+        }
+        set gain [expr {abs([dict get $row up$nearest] - [dict get $row dc$nearest]) / $step}]
+        if {$gain == 0} {
+            error "pair sample $index: fine signal $nearest has no slope at its crossing"
+        }
+        for {set k 0} {$k < 16} {incr k} {
+            set transient [dict get $row fine$k]
+            set static [dict get $row dc$k]
+            set error [expr {($transient - $static) / $gain / $lsb}]
+            if {$worst eq "" || abs($error) > abs([dict get $worst error])} {
+                set worst [dict create index $index fine $k error $error transient $transient static $static gain $gain nearest $nearest]
+            }
+        }
+    }
+    return $worst
+}

@@ -1,6 +1,10 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here adc.tcl]
 
+# The copy of the front end must give the macro's own ring values at DC to
+# within this, a small part of the dynamic error allowed.
+set static_limit_mv 0.05
+
 proc figure {name value} {
     puts "$name = $value"
 }
@@ -29,8 +33,10 @@ proc typ {path} {
     figure missing_codes [llength $missing]
 }
 
-proc conv {path track_path} {
+proc conv {path track_path dynamic_path} {
     lassign [samples $path] vdd header rows
+    lassign [adc::read_table $dynamic_path dynamic {step static_mv pair_first pair_count}] dynamic_header pairs
+    set report [dynamic $dynamic_header $pairs $rows]
     lassign [adc::read_table $track_path track {points track_ns}] track_header track
     set fit [adc::aperture_delay $track $rows]
     set delay [dict get $fit delay]
@@ -44,6 +50,50 @@ proc conv {path track_path} {
     figure code_errors [llength $errors]
     figure aperture_ps [format %.1f [expr {$delay * 1e12}]]
     figure track_ns [format %.3f [dict get $track_header track_ns]]
+    foreach line [dict get $report lines] {
+        puts $line
+    }
+    dict for {name value} [dict get $report figures] {
+        figure $name $value
+    }
+}
+
+# pair samples against the front-end copy
+proc dynamic {header pairs samples} {
+    set static [dict get $header static_mv]
+    if {$static > $::static_limit_mv} {
+        error [format "the front-end copy differs from the macro's own front end at DC by %.4f mV, so it is no reference" $static]
+    }
+    set first [expr {int([dict get $header pair_first])}]
+    set count [expr {int([dict get $header pair_count])}]
+    set found [lmap row $pairs {expr {int([dict get $row index])}}]
+    set wanted {}
+    for {set index $first} {$index < $first + $count} {incr index} {
+        lappend wanted $index
+    }
+    if {$found ne $wanted} {
+        error "pair samples $found where $wanted are needed"
+    }
+    set levels [dict create]
+    foreach row $samples {
+        dict set levels [expr {int([dict get $row index])}] [dict get $row vd]
+    }
+    foreach index [list [expr {$first - 1}] {*}$wanted] {
+        if {![dict exists $levels $index]} {
+            error "pair sample $index has no row in the samples"
+        }
+    }
+
+    set droop [adc::hold_droop $pairs]
+    set index [dict get $droop index]
+    lappend lines [format "largest hold droop at sample %d (vd %.2f mV after %.2f mV): held %.4f mV 0.3 ns after the hold edge, %.4f mV at the evaluation" $index [expr {[dict get $levels $index] * 1e3}] [expr {[dict get $levels [expr {$index - 1}]] * 1e3}] [expr {[dict get $droop early] * 1e3}] [expr {[dict get $droop late] * 1e3}]]
+    set worst [adc::dynamic_error $pairs [dict get $header step]]
+    set index [dict get $worst index]
+    lappend lines [format "largest dynamic error at sample %d (vd %.2f mV after %.2f mV), fine signal %d: %.4f mV at the evaluation, %.4f mV at DC, gain %.3f from fine signal %d, %+.4f LSB" $index [expr {[dict get $levels $index] * 1e3}] [expr {[dict get $levels [expr {$index - 1}]] * 1e3}] [dict get $worst fine] [expr {[dict get $worst transient] * 1e3}] [expr {[dict get $worst static] * 1e3}] [dict get $worst gain] [dict get $worst nearest] [dict get $worst error]]
+    lappend lines [format "front-end copy against the macro at DC: %.4f mV" $static]
+    dict set figures hold_droop_mv [format %.3f [expr {abs([dict get $droop droop]) * 1e3}]]
+    dict set figures dynamic_error_lsb [format %.4f [expr {abs([dict get $worst error])}]]
+    return [dict create lines $lines figures $figures]
 }
 
 proc thresholds {crossing_path offset_path} {
@@ -77,7 +127,7 @@ set mode [lindex $argv 0]
 set dir [folder]
 switch -- $mode {
     typ { typ [file join $dir samples.txt] }
-    conv { conv [file join $dir samples.txt] [file join $dir track.txt] }
+    conv { conv [file join $dir samples.txt] [file join $dir track.txt] [file join $dir dynamic.txt] }
     thresholds { thresholds [file join $dir crossings.txt] [file join $dir offsets.txt] }
     wake { wake [file join $dir samples.txt] }
     default {

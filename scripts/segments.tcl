@@ -30,7 +30,8 @@ proc segments::expand {path} {
 
 # Runs samples 0 to total - 1 of a whole-converter deck as parallel
 # segments, each after its own settling clocks, and leaves samples.txt (and
-# track.txt where the deck writes one) for all of them in $SIGNOFF_DIR.
+# track.txt and dynamic.txt where the deck writes them) for all of them in
+# $SIGNOFF_DIR.
 proc segments::run {deck segments total} {
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists ::env($name)]} {
@@ -102,14 +103,21 @@ proc segments::run {deck segments total} {
     }
 
     merge $jobs samples samples.txt
-    if {[file exists [file join [lindex $jobs 0 2] track.txt]]} {
-        merge $jobs track track.txt
+    foreach {kind name} {track track.txt dynamic dynamic.txt} {
+        foreach job $jobs {
+            if {[file exists [file join [lindex $job 2] $name]]} {
+                merge $jobs $kind $name
+                break
+            }
+        }
     }
 }
 
 # one file of each kind for all segments, in sample order
 # A header value that differs between segments is taken at its least
-# (the narrowest track phase), except the supply, which is the first.
+# (the narrowest track phase), except the supply, which is the first, and
+# the front-end copy's mismatch at DC, which is the largest. A segment may
+# hold no pair samples, so the columns come from the first segment with rows.
 proc segments::merge {jobs kind name} {
     set dir $::env(SIGNOFF_DIR)
     set rows {}
@@ -123,12 +131,18 @@ proc segments::merge {jobs kind name} {
             dict set row index [expr {int([dict get $row index]) + $start}]
             lappend rows $row
         }
-        if {$columns eq ""} {
+        if {$columns eq "" && [llength $part]} {
             set columns [dict keys [lindex $part 0]]
+        }
+        if {$header eq ""} {
             set header $part_header
         }
         dict for {key value} $part_header {
-            if {$key ne "vdd" && $value < [dict get $header $key]} {
+            if {![dict exists $header $key]} {
+                error "$path: $key is not in the first segment's header"
+            } elseif {$key eq "static_mv"} {
+                dict set header $key [expr {max($value, [dict get $header $key])}]
+            } elseif {$key ne "vdd" && $value < [dict get $header $key]} {
                 dict set header $key $value
             }
         }

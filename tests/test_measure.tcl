@@ -242,17 +242,43 @@ proc write_table {path kind header rows} {
     puts $channel end
     close $channel
 }
-proc conv_folder {delay {damage {}}} {
+# A pair sample whose fine signals lie 25 mV apart at DC, fine signal 3 at
+# 1 mV from its crossing with a slope of 2 and the others with a slope of 4,
+# each moved at the evaluation by the volts given for it.
+proc pair_row {index droop {moves {}}} {
+    set t_hold [expr {300e-9 + $index * 10e-9}]
+    set row [dict create index $index t_hold $t_hold t_eval [expr {$t_hold + 5e-9}] hold_early 0.1 hold_eval [expr {0.1 + $droop}] vhp 1.25 vhn 1.15]
+    set static {}
+    for {set k 0} {$k < 16} {incr k} {
+        lappend static [expr {0.001 + 0.025 * ($k - 3)}]
+    }
+    for {set k 0} {$k < 16} {incr k} {
+        set move [expr {[dict exists $moves $k] ? [dict get $moves $k] : 0.0}]
+        dict set row fine$k [expr {[lindex $static $k] + $move}]
+    }
+    for {set k 0} {$k < 16} {incr k} {
+        dict set row dc$k [lindex $static $k]
+    }
+    for {set k 0} {$k < 16} {incr k} {
+        dict set row up$k [expr {[lindex $static $k] + ($k == 3 ? 2.0 : 4.0) * 0.001}]
+    }
+    return $row
+}
+proc conv_folder {delay {damage {}} {target track.txt} {pairs {}} {static 0.002}} {
     lassign [track_case $delay 1.0 16] samples track
+    if {$pairs eq ""} {
+        set pairs [list [pair_row 4 0.0005 {7 0.00125}] [pair_row 5 -0.0002 {}]]
+    }
     set folder [run_folder {}]
     write_table [file join $folder samples.txt] samples {vdd 1.8} $samples
     write_table [file join $folder track.txt] track {points 25 track_ns 2.9} $track
+    write_table [file join $folder dynamic.txt] dynamic [list static_mv $static pair_first 4 pair_count 2 step 0.001] $pairs
     if {$damage eq "garble"} {
-        exec sed -i {12s/ [^ ]*$/ 0.0x1/} [file join $folder track.txt]
+        exec sed -i {12s/ [^ ]*$/ 0.0x1/} [file join $folder $target]
     } elseif {$damage eq "truncate"} {
-        exec sed -i {$d} [file join $folder track.txt]
+        exec sed -i {$d} [file join $folder $target]
     } elseif {$damage eq "remove"} {
-        file delete [file join $folder track.txt]
+        file delete [file join $folder $target]
     }
     return $folder
 }
@@ -274,6 +300,48 @@ check "truncated track file stops conv" {
     set env(SIGNOFF_DIR) [conv_folder 250e-12 truncate]
     exec tclsh $measure conv
 } "error: *track.txt: truncated*"
+check "conv dynamic figures from a run folder" {
+    set env(SIGNOFF_DIR) [conv_folder 250e-12]
+    set output [exec tclsh $measure conv]
+    list [regexp -line {^hold_droop_mv = 0.500$} $output] [regexp -line {^dynamic_error_lsb = 0.0500$} $output] [regexp -line {^largest dynamic error at sample 4 .*, fine signal 7: } $output]
+} "1 1 1"
+check "conv without its dynamic file stops" {
+    set env(SIGNOFF_DIR) [conv_folder 250e-12 remove dynamic.txt]
+    exec tclsh $measure conv
+} "error: *dynamic.txt: no such file*"
+check "garbled dynamic file stops conv" {
+    set env(SIGNOFF_DIR) [conv_folder 250e-12 garble dynamic.txt [list [pair_row 4 0.0005] [pair_row 5 0.0] [pair_row 6 0.0] [pair_row 7 0.0] [pair_row 8 0.0]]]
+    exec tclsh $measure conv
+} "error: *dynamic.txt:12: '0.0x1' is not a number*"
+check "truncated dynamic file stops conv" {
+    set env(SIGNOFF_DIR) [conv_folder 250e-12 truncate dynamic.txt]
+    exec tclsh $measure conv
+} "error: *dynamic.txt: truncated*"
+check "a missing pair sample stops conv" {
+    set env(SIGNOFF_DIR) [conv_folder 250e-12 {} {} [list [pair_row 5 0.0]]]
+    exec tclsh $measure conv
+} "error: pair samples 5 where 4 5 are needed*"
+check "a front-end copy unlike the macro stops conv" {
+    set env(SIGNOFF_DIR) [conv_folder 250e-12 {} {} {} 0.2]
+    exec tclsh $measure conv
+} "error: the front-end copy differs *0.2000 mV*"
+# segments of a run merged, the first without pair samples
+set saved $here
+source [file join $here .. scripts segments.tcl]
+set here $saved
+check "segments merge pair samples and keep the largest copy mismatch" {
+    set dir [run_folder {}]
+    set env(SIGNOFF_DIR) $dir
+    file mkdir [file join $dir segment0] [file join $dir segment1]
+    set rows [list [pair_row 0 0.0005] [pair_row 1 0.0]]
+    set channel [open [file join $dir segment0 dynamic.txt] w]
+    puts $channel "niata-fold dynamic\nstatic_mv 0.003\npair_first 4\npair_count 2\nstep 0.001\ncount 0\ncolumns [dict keys [lindex $rows 0]]\nend"
+    close $channel
+    write_table [file join $dir segment1 dynamic.txt] dynamic {static_mv 0.001 pair_first 4 pair_count 2 step 0.001} $rows
+    segments::merge [list [list 0 0 [file join $dir segment0]] [list 1 4 [file join $dir segment1]]] dynamic dynamic.txt
+    lassign [adc::read_table [file join $dir dynamic.txt] dynamic] header merged
+    list [dict get $header static_mv] [dict get $header count] [lmap row $merged {dict get $row index}] [dict get [lindex $merged 0] hold_eval]
+} "0.003 2 {4 5} 0.1005"
 check "garbled run file stops the measurement" {
     set env(SIGNOFF_DIR) [run_folder [list $cases/samples_garbled.txt samples.txt]]
     exec tclsh $measure typ
@@ -296,6 +364,43 @@ check "ideal crossings give zero DNL" {
     list [regexp -line {^missing_codes = 0$} $output] [regexp -line {^dnl_lsb = 0.0000$} $output]
 } "1 1"
 unset env(SIGNOFF_DIR)
+
+# dynamic accuracy of the pair samples
+check "known droop and dynamic error" {
+    set rows [list [pair_row 0 0.0005 {7 0.00125}]]
+    set droop [adc::hold_droop $rows]
+    set worst [adc::dynamic_error $rows 0.001]
+    list [near [dict get $droop droop] 0.0005 1e-9] [near [dict get $worst error] 0.05 1e-6] [dict get $worst fine] [near [dict get $worst gain] 2.0 1e-6] [dict get $worst nearest]
+} "ok ok 7 ok 3"
+check "dynamic error and droop keep their sign" {
+    set rows [list [pair_row 0 -0.0005 {7 -0.00125}]]
+    list [near [dict get [adc::hold_droop $rows] droop] -0.0005 1e-9] [near [dict get [adc::dynamic_error $rows 0.001] error] -0.05 1e-6]
+} "ok ok"
+check "a falling crossing gives the same error" {
+    set row [pair_row 0 0.0 {7 0.00125}]
+    dict set row up3 [expr {[dict get $row dc3] - 0.002}]
+    near [dict get [adc::dynamic_error [list $row] 0.001] error] 0.05 1e-6
+} "ok"
+check "worst pair sample taken in both orders" {
+    set one [pair_row 4 -0.0012 {2 0.001}]
+    set two [pair_row 5 0.0007 {9 -0.002 12 0.0005}]
+    set result {}
+    foreach rows [list [list $one $two] [list $two $one]] {
+        set droop [adc::hold_droop $rows]
+        set worst [adc::dynamic_error $rows 0.001]
+        lappend result [dict get $droop index] [near [dict get $droop droop] -0.0012 1e-9] [dict get $worst index] [dict get $worst fine] [near [dict get $worst error] -0.08 1e-6]
+    }
+    set result
+} "4 ok 5 9 ok 4 ok 5 9 ok"
+check "no pair samples fail" {adc::dynamic_error {} 0.001} "error: no pair samples"
+check "a pair sample without its DC values fails" {
+    adc::dynamic_error [list [dict remove [pair_row 0 0.0] dc5]] 0.001
+} "error: pair sample 0: no dc5 column"
+check "a fine signal with no slope fails" {
+    set row [pair_row 0 0.0]
+    dict set row up3 [dict get $row dc3]
+    adc::dynamic_error [list $row] 0.001
+} "error: pair sample 0: fine signal 3 has no slope at its crossing"
 
 # agreement of model and transistor thresholds
 # codes of a converter with the given thresholds on the record laid at the ideal ones
