@@ -10,7 +10,10 @@ niata-fold ramp at typical
 .param vstart={-0.42 + 0.84*first_index/127} vend={-0.42 + 0.84*(first_index + count - 1)/127}
 
 * whole-converter run, see the note on options in the conversion bench
-.options klu bypass=1 itl4=40
+* At the default reltol with bypass, 7 of the 128 samples read one code away
+* from a run at reltol 1e-4 with bypass off, so the ramp runs at the tighter
+* setting.
+.options klu bypass=0 itl4=40 reltol=1e-4
 
 * ramp from -0.42 V to +0.42 V over 128 samples, after 4 settling clocks
 vvd vd_src 0 pwl(0 {vstart} {tstart} {vstart} {tend} {vend} {tend + 3*period} {vend})
