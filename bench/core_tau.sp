@@ -2,7 +2,6 @@ niata-fold folding core alone, fine-signal bandwidth at the crossing of each fin
 .include ../spice/folder.spice
 .include ../spice/interpolator.spice
 .include ../spice/core.spice
-.include ../spice/comp_dummy.spice
 
 * supply and tail bias, one 10 uA unit
 vdda vdda 0 {vdd}
@@ -129,84 +128,6 @@ rs27p src27p p27p 15.1k
 rs27n src27n p27n 15.1k
 
 xcore p0p p0n p1p p1n p2p p2n p3p p3n p4p p4n p5p p5n p6p p6n p7p p7n p8p p8n p9p p9n p10p p10n p11p p11n p12p p12n p13p p13n p14p p14n p15p p15n p16p p16n p17p p17n p18p p18n p19p p19n p20p p20n p21p p21n p22p p22n p23p p23n p24p p24n p25p p25n p26p p26n p27p p27n r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 r18 r19 r20 r21 r22 r23 r24 r25 r26 r27 r28 r29 r30 r31 vbn vdda 0 core
-
-* comparator input stages on the ring and the preamplifier outputs, as in the macro
-cw_r0 r0 0 8f
-cw_r1 r1 0 8f
-cw_r2 r2 0 8f
-cw_r3 r3 0 8f
-cw_r4 r4 0 8f
-cw_r5 r5 0 8f
-cw_r6 r6 0 8f
-cw_r7 r7 0 8f
-cw_r8 r8 0 8f
-cw_r9 r9 0 8f
-cw_r10 r10 0 8f
-cw_r11 r11 0 8f
-cw_r12 r12 0 8f
-cw_r13 r13 0 8f
-cw_r14 r14 0 8f
-cw_r15 r15 0 8f
-cw_r16 r16 0 8f
-cw_r17 r17 0 8f
-cw_r18 r18 0 8f
-cw_r19 r19 0 8f
-cw_r20 r20 0 8f
-cw_r21 r21 0 8f
-cw_r22 r22 0 8f
-cw_r23 r23 0 8f
-cw_r24 r24 0 8f
-cw_r25 r25 0 8f
-cw_r26 r26 0 8f
-cw_r27 r27 0 8f
-cw_r28 r28 0 8f
-cw_r29 r29 0 8f
-cw_r30 r30 0 8f
-cw_r31 r31 0 8f
-xring0 r0 r16 vbn vdda 0 comp_dummy
-xring1 r1 r17 vbn vdda 0 comp_dummy
-xring2 r2 r18 vbn vdda 0 comp_dummy
-xring3 r3 r19 vbn vdda 0 comp_dummy
-xring4 r4 r20 vbn vdda 0 comp_dummy
-xring5 r5 r21 vbn vdda 0 comp_dummy
-xring6 r6 r22 vbn vdda 0 comp_dummy
-xring7 r7 r23 vbn vdda 0 comp_dummy
-xring8 r8 r24 vbn vdda 0 comp_dummy
-xring9 r9 r25 vbn vdda 0 comp_dummy
-xring10 r10 r26 vbn vdda 0 comp_dummy
-xring11 r11 r27 vbn vdda 0 comp_dummy
-xring12 r12 r28 vbn vdda 0 comp_dummy
-xring13 r13 r29 vbn vdda 0 comp_dummy
-xring14 r14 r30 vbn vdda 0 comp_dummy
-xring15 r15 r31 vbn vdda 0 comp_dummy
-xpreload0 p0p p0n vbn vdda 0 comp_dummy
-xpreload1 p1p p1n vbn vdda 0 comp_dummy
-xpreload2 p2p p2n vbn vdda 0 comp_dummy
-xpreload3 p3p p3n vbn vdda 0 comp_dummy
-xpreload4 p4p p4n vbn vdda 0 comp_dummy
-xpreload5 p5p p5n vbn vdda 0 comp_dummy
-xpreload6 p6p p6n vbn vdda 0 comp_dummy
-xpreload7 p7p p7n vbn vdda 0 comp_dummy
-xpreload8 p8p p8n vbn vdda 0 comp_dummy
-xpreload9 p9p p9n vbn vdda 0 comp_dummy
-xpreload10 p10p p10n vbn vdda 0 comp_dummy
-xpreload11 p11p p11n vbn vdda 0 comp_dummy
-xpreload12 p12p p12n vbn vdda 0 comp_dummy
-xpreload13 p13p p13n vbn vdda 0 comp_dummy
-xpreload14 p14p p14n vbn vdda 0 comp_dummy
-xpreload15 p15p p15n vbn vdda 0 comp_dummy
-xpreload16 p16p p16n vbn vdda 0 comp_dummy
-xpreload17 p17p p17n vbn vdda 0 comp_dummy
-xpreload18 p18p p18n vbn vdda 0 comp_dummy
-xpreload19 p19p p19n vbn vdda 0 comp_dummy
-xpreload20 p20p p20n vbn vdda 0 comp_dummy
-xpreload21 p21p p21n vbn vdda 0 comp_dummy
-xpreload22 p22p p22n vbn vdda 0 comp_dummy
-xpreload23 p23p p23n vbn vdda 0 comp_dummy
-xpreload24 p24p p24n vbn vdda 0 comp_dummy
-xpreload25 p25p p25n vbn vdda 0 comp_dummy
-xpreload26 p26p p26n vbn vdda 0 comp_dummy
-xpreload27 p27p p27n vbn vdda 0 comp_dummy
 
 .control
 save r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 r18 r19 r20 r21 r22 r23 r24 r25 r26 r27 r28 r29 r30 r31

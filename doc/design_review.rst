@@ -421,11 +421,12 @@ project or on a copy of it.
        neutralisers slow each front-end preamplifier from 0.72 to 0.88 ns at ss_cold, and the
        core settling bench, from which the model takes its settling, had no comparator load.
      - medium
-     - The core settling bench now carries a comparator input stage on every ring pair and
-       preamplifier output: 1.38 ns at tt against 0.49 ns. The model's SNDR at ss_hot fell
-       from 37.4 to 34.6 dB, inside the 33 dB row and under the 35 dB stretch row. The
-       settling budget is not met, as before the change.
-     - sndr at every corner; the dynamic-error row
+     - The model now takes its settling from a bench of the core with a comparator input
+       stage on every ring pair and preamplifier output (``bench/ring_tau.sp``): 1.38 ns at
+       tt against 0.49 ns for the core alone, which the core's own row still judges. The
+       model's SNDR at ss_hot fell from 37.4 to 34.6 dB, inside the 33 dB row and under the
+       35 dB stretch row. The settling budget is not met, as before the change.
+     - sndr at every corner; the dynamic-error row; the core's ``fine_tau`` row
    * - 37
      - The 23 dummies are biased like the comparators' preamplifiers, so 44 stages draw
        20 µA each and power at tt rose from 5.32 to 6.68 mW against the 7 mW row, beyond the

@@ -28,9 +28,19 @@ Blocks
    * - interpolator
      - 32 segments of 5 kΩ (res_high_po_0p69, l=9.38)
      - 2 kΩ segments loaded the folders and halved their gain
+   * - preamp neutralisers
+     - an off nfet_01v8 W=4 L=0.15 per input device, gate on that input, drain and source on
+       the other output
+     - its two overlaps cancel the input device's drain overlap, so the held value no longer
+       follows the outputs' settling
+   * - comparator input stage (in strongarm)
+     - nfet_01v8 pair W=8 L=0.4 on two 10 µA units, 20.0 kΩ res_high_po_0p69 loads, off W=4
+       L=0.15 neutralisers; gain 3.4 to 3.8
+     - keeps the latch's kicks off the ring and the preamplifier outputs and divides the
+       latch's offset; L=0.4 keeps its load on the ring light
    * - comp_dummy
-     - the comparator's W=16 L=0.5 input pair with its tail off
-     - equal loads on all 28 preamplifiers; it must follow any change of the comparator's pair
+     - the comparator's input stage, biased, loaded by the latch pair in reset
+     - equal loads on all 28 preamplifiers; it must follow any change of the comparator's stage
 
 Preamplifier output n (0 to 27) carries threshold k = 4n − 16 and takes taps t(8 + 2n) and
 t(56 − 2n). Folder i takes preamplifiers n = i, i + 4, … i + 24 and drives ring nodes 4i and

@@ -8,7 +8,7 @@ namespace eval params {
         thresholds bench/thresholds.sp {}
         track_hold bench/track_hold.sp {lag_sweep 0}
         comparator bench/comparator.sp {}
-        core_tau bench/core_tau.sp {}
+        ring_tau bench/ring_tau.sp {}
         startup bench/startup.sp {}
     }
 
@@ -217,7 +217,7 @@ proc params::hold_memory {dc_gain pedestal} {
 
 # parameter file values from the block benches' logs and tables
 proc params::collect {results} {
-    foreach name {thresholds track_hold comparator core_tau startup} {
+    foreach name {thresholds track_hold comparator ring_tau startup} {
         if {![dict exists $results $name]} {
             error "no $name run"
         }
@@ -225,7 +225,7 @@ proc params::collect {results} {
         set figures($name) [dict get $results $name figures]
         set folder($name) [dict get $results $name folder]
     }
-    foreach {name figure want} {thresholds meas_failures 0 thresholds offset_search_errors 0 comparator decision_errors 0 core_tau found 16 startup started 1} {
+    foreach {name figure want} {thresholds meas_failures 0 thresholds offset_search_errors 0 comparator decision_errors 0 ring_tau found 16 startup started 1} {
         set value [figure $figures($name) $figure $log($name)]
         if {$value != $want} {
             error "$log($name): $figure = $value, where $want is needed"
@@ -262,7 +262,7 @@ proc params::collect {results} {
 
     set rows {}
     for {set m 0} {$m < 16} {incr m} {
-        lappend rows [list $m [figure $figures(core_tau) tau_ns_$m $log(core_tau)]]
+        lappend rows [list $m [figure $figures(ring_tau) tau_ns_$m $log(ring_tau)]]
     }
     dict set values settle_tau_ns $rows
 

@@ -10,7 +10,8 @@ xswitch_n in track out vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.
 xdummy_p out track out vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.6 ps=120.6
 xdummy_n out track_b out vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* hold capacitor, about 100 fF beside the preamp gates
+* hold capacitor, about 50 fF beside the preamp gates
+* 5 x 5 um leaves room for the neutralisers' gate area within the bandwidth row.
 xhold out vssa sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * wire loads
