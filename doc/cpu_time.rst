@@ -7,18 +7,27 @@ kit's models as the sign-off command loads them.
 Sign-off run
 ------------
 
-The clean-clone ``.ci/run`` of the present design took 66.7 minutes of wall time and
-370 minutes of CPU on this project's machine (8 cores, 24 GB), counted by a cpuacct control
-group around the whole run, so every process it started is in it, the parallel segments too.
-For 30 minutes of it a ``make typ`` in another fresh clone ran beside it, four more ngspice runs,
-which lengthened the wall time. The run before it, of the same benches with the machine to
-itself, took 58 minutes and about 350 CPU-minutes, counted from the machine's own CPU totals.
-That is over the 200 CPU-minutes within which a machine with 2 cores would still finish inside
-CI's 120 minutes. Earlier runs recorded here 136 to 160 CPU-minutes of user and system time. The
-ramp and conversion segments run as background processes whose parent exits at once, so the
-child time that a parent's accounting reports (as ``time`` does) leaves them out, about
-90 CPU-minutes of whole-converter clocks. How those figures were counted is not recorded, so
-the earlier runs were probably over the budget too.
+The clean-clone ``.ci/run`` of the design before the comparator input preamplifiers took
+66.7 minutes of wall time and 370 minutes of CPU on this project's machine (8 cores, 24 GB),
+counted by a cpuacct control group around the whole run, so every process it started is in it,
+the parallel segments too. The run before it, of the same benches with the machine to itself,
+took 58 minutes and about 350 CPU-minutes, counted from the machine's own CPU totals. That is
+over the 200 CPU-minutes within which a machine with 2 cores would still finish inside CI's
+120 minutes.
+
+The present design is further over. The comparator input stages add about 400 transistors to
+the whole-converter decks, and a whole-converter clock at tt rose from about 13.5 s to about
+18 s of CPU at the default solver setting. The ramp and the conversion bench now run at reltol
+1e-4 with bypass off, because their figures moved with the solver at the default setting
+(``doc/failures.rst``), and that takes about 2.6 times the CPU: the ramp took about 35 minutes
+of CPU a segment at tt, and the conversion bench 71.3 minutes at tt for its two segments. The
+table below sums to about 630 CPU-minutes, and its rows other than typ and conv are the earlier
+design's, so the present run needs more. A clean-clone run of the present
+design started on this machine with ``.ci/run`` under a cpuacct control group and had not
+finished when this was written, so its measured figure is not recorded. Its whole-converter
+runs held 1.2 to 1.8 GB each, and the machine's 23 GB filled with fifteen of them at once.
+No whole-converter clock that buys no coverage was found to cut: the ramp, the conversion
+levels and pairs, the agreement record and the wake run each judge a row.
 
 The table splits the run by bench. The CPU of each bench is estimated from single runs of it on
 an otherwise idle machine, times its runs in the sign-off. Under the full load of the sign-off,
@@ -34,8 +43,8 @@ above.
      - basis
    * - typ (tt, four segments of 32 samples)
      - 4
-     - 35
-     - 154 whole-converter clocks at about 13.5 s
+     - 140
+     - 154 whole-converter clocks at reltol 1e-4 with bypass off, about 35 minutes a segment
    * - agree (tt, block benches and four segments of 32 samples)
      - 4 + 5
      - 38

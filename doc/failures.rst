@@ -425,8 +425,19 @@ Thresholds of the running converter
    are those of the threshold bench, which holds the input still, so the difference is the
    circuit's: the comparators' kick on the ring and the held value's droop during the hold
    phase move the running converter's thresholds, as the notes on the conversion bench above
-   describe. The model stays the model of the block benches, and the row is listed with its
-   figure until the comparators are isolated from the ring.
+   describe. The model stays the model of the block benches. With the comparator input
+   preamplifiers every threshold agreed (0.25 LSB, ``signoff sim`` of the agreement bench at
+   tt).
+
+Dynamic figures inside the solver's tolerance
+   The first runs of the conversion bench with the pair samples, at the default reltol with
+   bypass, gave the largest held-value move as 1.9 and 3.3 mV and the largest dynamic error as
+   0.27 and 0.18 LSB for the same samples split differently between the two segments
+   (``signoff sim`` of the conversion bench at tt, the design before the comparator input
+   preamplifiers). At reltol 1e-4 with bypass off two splits agreed within 1 % and 3 %
+   (0.80 mV, 0.22 LSB). The 128-sample ramp of the present design at the tighter setting read
+   7 samples one code away from the default run, with every code seen in both. Both benches
+   now run at reltol 1e-4 with bypass off, which takes about 2.6 times the CPU.
 
 Empty seed at a corner without mismatch
    The sign-off command sets ``SIGNOFF_SEED`` to an empty string where a run has no mismatch
