@@ -429,6 +429,14 @@ Thresholds of the running converter
    preamplifiers every threshold agreed (0.25 LSB, ``signoff sim`` of the agreement bench at
    tt).
 
+Model settling taken from a bench that a core row judges
+   The model's settling came from the core settling bench, which loads the ring with its wires
+   only. Giving that bench the comparator input stages (1.38 ns at tt against 0.49 ns) failed
+   the drawn core's own ``fine_tau`` row in the first clean-clone run of the change (1.26 to
+   1.57 ns against 0.6 ns), because that row judges the core alone. The core bench is back as
+   it was, and the model takes its settling from a second bench with the loads
+   (``bench/ring_tau.sp``).
+
 Dynamic figures inside the solver's tolerance
    The first runs of the conversion bench with the pair samples, at the default reltol with
    bypass, gave the largest held-value move as 1.9 and 3.3 mV and the largest dynamic error as

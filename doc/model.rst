@@ -93,7 +93,7 @@ bench runs without its tracking-lag sweep, since the model takes its tracking fr
      - track-and-hold bench, held minus input differential at vd = −0.4, −0.2, 0, 0.2, 0.4 V
    * - ``settle_tau_ns``
      - 16
-     - settling bench of the folding core, −3 dB time constant of each fine signal
+     - settling bench of the folding core with a comparator input stage on every ring pair and preamplifier output (``bench/ring_tau.sp``), −3 dB time constant of each fine signal
    * - ``comparator_noise_uv``
      - 1
      - comparator bench, ``.noise`` estimate at the input
