@@ -22,10 +22,12 @@ the whole-converter decks, and a whole-converter clock at tt rose from about 13.
 (``doc/failures.rst``), and that takes about 2.6 times the CPU: the ramp took about 35 minutes
 of CPU a segment at tt, and the conversion bench 71.3 minutes at tt for its two segments. The
 table below sums to about 630 CPU-minutes, and its rows other than typ and conv are the earlier
-design's, so the present run needs more. A clean-clone run of the present
-design started on this machine with ``.ci/run`` under a cpuacct control group and had not
-finished when this was written, so its measured figure is not recorded. Its whole-converter
-runs held 1.2 to 1.8 GB each, and the machine's 23 GB filled with fifteen of them at once.
+design's, so the present run needs more. The clean-clone ``.ci/run`` of b90f1b8, under a
+cpuacct control group, had used 586 CPU-minutes after 79 minutes of wall time, with the ramp
+and the conversion bench done at every corner and the agreement bench, the SNDR benches and the
+faults still to run, when this was written; its total is not recorded. Its whole-converter runs
+held 1.2 to 1.8 GB each, and fifteen of them at once filled the machine's 23 GB, so 16 GB of
+swap was added to the machine during that run, of which about 1 GB was used.
 No whole-converter clock that buys no coverage was found to cut: the ramp, the conversion
 levels and pairs, the agreement record and the wake run each judge a row.
 

@@ -413,7 +413,8 @@ project or on a copy of it.
        the limit.
      - medium
      - The pairs of samples and the two rows ``hold_droop`` and ``dynamic_error`` in the
-       conversion bench.
+       conversion bench, at reltol 1e-4 with bypass off. The clean-clone sign-off run of
+       b90f1b8 read at most 1.043 mV (ss_cold) and 0.093 LSB (ss_hot).
      - conv at every corner
    * - 36
      - The comparator preamplifier adds a pole of 627 ps at ss_cold and 659 ps at ss_hot
@@ -460,8 +461,9 @@ project or on a copy of it.
        30 ps of each other at every corner, so the row's margin comes from the timeout, and a
        reset at the timeout would cut off near-threshold decisions at ss_cold.
      - low
-     - The comparators are not reset at the timeout (the reset in the track phase was not
-       needed). The row holds the timeout cycle at 2.82 ns at ss_cold.
+     - The comparators are not reset at the timeout. The reset in the track phase was not
+       built, since the dynamic error is within its row without it (0.093 LSB at ss_hot). The
+       row holds the timeout cycle at 2.82 ns at ss_cold.
      - clock_gen at every corner (``timeout_track_width``)
    * - 42
      - The held gain moved further out at ff_hot (1.0076 against 1.0059) and the lag spread

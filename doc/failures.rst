@@ -191,6 +191,17 @@ Noise estimate of a two-stage comparator
    preamplifier and latch pair over the same window and refers it to the input through their
    low-frequency gain: 403 µV at ss_cold and 483 µV at ss_hot.
 
+Comparator kick on the ring at the evaluation
+   Before the comparators had input preamplifiers, a sample held 3.4 mV below threshold 33 at
+   tt saw fine signal 1 go from −8.0 mV just before the evaluation edge to −0.2 mV 100 ps later
+   and +2.0 mV 200 ps later, and was read above the threshold. With the preamplifiers, the
+   pair samples held 3.4 mV above threshold 33 (15.92 mV) in a copy of the conversion deck at
+   tt (samples 30 to 33, ring written out, reltol 1e-4 with bypass off) saw fine signal 1 go
+   from 9.33 to 9.90 and 10.13 mV after a sample 0.2 V above, and from 8.73 to 9.36 and 9.64 mV
+   after one 0.2 V below: under 0.9 mV through the evaluation, and 0.6 mV apart with the
+   previous sample. The held differential moved by at most 0.39 mV from 0.3 ns after the hold
+   edge to the evaluation over those samples.
+
 Comparator input stage as a load on the ring
    The first cut of the comparator's input preamplifier had a W=16 L=0.5 pair, biased all the
    time. The StrongARM pair it replaced had sat in reset with its tail off through the settling

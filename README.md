@@ -36,19 +36,21 @@ corner named (one bench at one corner, on this project's machine), except where 
 the clean-clone sign-off run (`make test`, which runs `signoff run signoff/core.toml` and
 `signoff run signoff/niata-fold.toml`); the worst value over the corners run is given. Rows not
 met yet are listed in `signoff/pending`, which CI prints. `doc/datasheet.rst` is generated from
-a sign-off run by `make datasheet` and names the commit it was made from.
+a sign-off run by `make datasheet` and names the commit it was made from. The one committed now
+was made from 06dc5f3, the design before the comparator input preamplifiers, because no
+sign-off run of the present design has finished yet.
 
 | row | limit | result | corner | source |
 |---|---|---|---|---|
-| typ_ramp, codes never seen in the 128-sample ramp | 0 | 0 | tt | extracted core |
-| conversion, samples more than one code off | 0 | 0 of 42 at ss_cold and ss_hot (before the 16 pair samples were added) | ss_cold, ss_hot | extracted core |
+| typ_ramp, codes never seen in the 128-sample ramp | 0 | 0, clean-clone sign-off run of b90f1b8 (reltol 1e-4, bypass off) | tt | extracted core |
+| conversion, samples more than one code off | 0 | 0 of 58 at every corner, clean-clone sign-off run of b90f1b8 | every | extracted core |
 | dnl | 0.6 LSB | 0.086 LSB | ss_cold | extracted core |
 | no_missing_code | 0 | 0 | every | extracted core |
 | inl, endpoint line | 0.75 LSB | 0.152 LSB | ss_cold | extracted core |
 | mc_yield, samples free of missing codes | 28 of 30 | 30 of 30 (`make mc`) | ss_cold | extracted core |
 | wake | 200 ns | 48 ns (the design before the comparator preamplifiers) | ss_cold | extracted core |
 | pd_current | 5 µA | 0.936 µA | ff_hot | extracted core, routed encoder |
-| bias_startup | started | started | every | schematic |
+| bias_startup | started | started (the design before the comparator preamplifiers) | every | schematic |
 | power | 7 mW | 6.681 mW, of which the encoder 0.336 mW (run with the comparator input pair at W=16 L=0.5, whose currents are the present ones) | tt | extracted core, routed encoder |
 | sndr, 1,024 samples at 49.12 MHz | 33 dB | 34.57 dB (36.82 at tt) | ss_hot | model |
 | model_agreement | 0.25 LSB | 0.25 LSB, every threshold agrees (run before the model took its settling from the loaded core) | tt | model against extracted core |
@@ -65,17 +67,17 @@ The project adds rows of its own from the block budgets and the design review.
 |---|---|---|---|---|
 | hold_bandwidth | 1 GHz | 1.005 GHz | ss_cold | schematic |
 | hold_lag_spread | 25 ps | 26.14 ps, missed | ss_cold | schematic |
-| ladder_lsb, average threshold step | 12.40 to 12.50 mV | 12.414 to 12.440 mV | every | extracted core |
+| ladder_lsb, average threshold step | 12.40 to 12.50 mV | 12.429 mV at tt, 12.440 mV at ss_cold (12.414 to 12.440 mV over the four corners on the design before) | every | extracted core |
 | hold_gain, held over input in alternating order | 0.990 to 1.0019 | 0.9847 (ss_cold) to 1.0076 (ff_hot), met only at tt | every | schematic |
-| track_width | 2.5 ns | 2.805 ns | ss_cold | extracted core |
+| track_width | 2.5 ns | 2.805 ns, clean-clone sign-off run of b90f1b8 | ss_cold | extracted core |
 | timeout_track_width, track after a timeout cycle | 2.5 ns | 2.817 ns | ss_cold | schematic |
-| gated_clock_pulse, after pd release while clk is high | 4 ns | 4.94 ns | ss_cold | extracted core |
+| gated_clock_pulse, after pd release while clk is high | 4 ns | 4.94 ns (the design before the comparator preamplifiers) | ss_cold | extracted core |
 | comparator_decision, 2 mV | 1000 ps | 617 ps at ss_cold, 530 ps at ss_hot | ss_cold, ss_hot | schematic |
 | comparator_noise, an estimate from .noise | 500 µV | 483 µV (497 µV at a 0.95 V input common mode) | ss_hot | schematic |
-| hold_droop, held value from 0.3 ns after the hold edge to the evaluation | 1.9 mV | @@DROOP@@ | every | extracted core |
-| dynamic_error, ring against its DC value, referred to vd | 0.1 LSB | @@DYN@@ | every | extracted core |
-| dnl_common_mode, at 1.15 V and 1.25 V | 0.6 LSB | 0.065 LSB | ss_cold | extracted core |
-| missing_codes_common_mode | 0 | 0 | every | extracted core |
+| hold_droop, held value from 0.3 ns after the hold edge to the evaluation | 1.9 mV | 1.043 mV (0.398 at tt, 0.896 at ss_hot, 0.119 at ff_hot), clean-clone sign-off run of b90f1b8 | ss_cold | extracted core |
+| dynamic_error, ring against its DC value, referred to vd | 0.1 LSB | 0.093 LSB (0.022 at tt, 0.078 at ss_cold, 0.019 at ff_hot), clean-clone sign-off run of b90f1b8 | ss_hot | extracted core |
+| dnl_common_mode, at 1.15 V and 1.25 V | 0.6 LSB | 0.064 LSB at tt; 0.065 LSB at ss_cold on the design before the comparator preamplifiers | tt, ss_cold | extracted core |
+| missing_codes_common_mode | 0 | 0 (tt on the present design, the other corners on the one before) | every | extracted core |
 | encoder_cosim, code errors through the bridges | 0 | 0 | tt | RTL in d_cosim |
 | core: fine_gain, least fine-signal slope | 1.5 | 1.706 | ff_hot | extracted |
 | core: fine_tau, slowest fine signal | 0.6 ns | 0.567 ns | ss_hot | extracted |
@@ -90,8 +92,8 @@ made by `make layout_png`.
 The conversion bench judges each sample against the input at its effective sampling instant:
 the end of the track phase less the aperture delay, which the same run fits from the hold nodes
 against the input over the last 1.2 ns of every track phase. The aperture delay through the
-bench's 50 Ω sources was 108.2 ps at tt, 124.5 ps at ss_cold and 129.2 ps at ss_hot in the
-runs of the present design's blocks.
+bench's 50 Ω sources is 107.1 ps at tt, 117.0 ps at ss_cold, 124.4 ps at ss_hot and 97.0 ps at
+ff_hot (clean-clone sign-off run of b90f1b8).
 
 The full-scale gain has two parts of opposite sign. The ladder's average step is 0.5 to 0.7 %
 short of 12.5 mV, because of the two 20 Ω reference pins and the 23 to 27 Ω power-down switch,
@@ -113,14 +115,15 @@ overlaps cancel its drain overlap, so the held value no longer follows the pream
 outputs' settling. The conversion bench adds pairs of samples at thresholds 24, 33, 40 and 48,
 each held once after a sample half a fold above and once after one half a fold below, and a
 copy of the front end at DC in the same deck. Over those samples the held differential moved
-by at most @@DROOP@@ from 0.3 ns after the hold edge to the evaluation (`hold_droop`, 1.9 mV),
-and the fine ring differentials at the evaluation lay up to @@DYN@@ from their DC values,
-referred to vd (`dynamic_error`, 0.1 LSB). The conversion and ramp benches run at reltol 1e-4
+by at most 1.043 mV (ss_cold) from 0.3 ns after the hold edge to the evaluation (`hold_droop`, 1.9 mV),
+and the fine ring differentials at the evaluation lay up to 0.093 LSB (ss_hot) from their DC values,
+referred to vd (`dynamic_error`, 0.1 LSB), in the conversion bench of the clean-clone sign-off run
+of b90f1b8. The conversion and ramp benches run at reltol 1e-4
 with bypass off, because at the default setting two runs of the same pair samples split
 differently gave the droop as 1.9 and 3.3 mV and the error as 0.27 and 0.18 LSB, and the ramp
 read 7 of its 128 samples one code away from the tighter run (every code was seen in both).
-The comparators still reset at the hold edge; the reset in the track phase from a latched go
-was not built.
+The comparators still reset at the hold edge. The reset in the track phase from a latched go was
+not built, because the dynamic error is within its row without it.
 
 ### Open points
 
@@ -130,10 +133,11 @@ settles with a time constant of 1.38 ns at tt against 0.49 ns alone (the model's
 bench), beyond the 0.6 ns per stage of the settling budget, and the model's SNDR fell to
 34.57 dB at ss_hot, under the 35 dB stretch row. The 23 dummies draw the same 20 µA as the comparators'
 preamplifiers, to keep the 28 preamplifiers' loads equal, and power rose to 6.68 mW at tt against the 7 mW row.
-@@DYNOPEN@@
 The track-and-hold's lag spread and held gain miss their rows, and its held gain also moves
 with the supply (`doc/corners.rst`). The conversion bench at the limits of the input common
-mode (`make conv_common_mode`) was not run on this design. Each miss is listed in
+mode (`make conv_common_mode`) was not run on this design. The sign-off run is far over its
+budget of 200 CPU-minutes, mostly because the ramp and the conversion bench run at the tighter
+solver setting (`doc/cpu_time.rst`). Each miss is listed in
 `signoff/pending` and described in `doc/failures.rst` with the attempts made on it.
 
 ### Mismatch
