@@ -109,8 +109,8 @@ tt (`signoff sim` of the threshold bench).
 
 Each comparator's input preamplifier keeps the StrongARM's reset and evaluation kicks off the
 ring and the preamplifier outputs. In the comparator bench, through a 2 kΩ source, the
-differential kick fell from 93.7 mV to 3.2 to 3.7 mV and the single-ended kick from 369 mV to
-about 40 to 59 mV. Each preamplifier input device carries an off NMOS neutraliser whose two
+differential kick fell from 93.7 mV at tt to 1.9 to 3.7 mV over ss_hot, ss_cold and tt, and the
+single-ended kick from 369 mV to 42 to 59 mV (`signoff sim` of the comparator bench). Each preamplifier input device carries an off NMOS neutraliser whose two
 overlaps cancel its drain overlap, so the held value no longer follows the preamplifier
 outputs' settling. The conversion bench adds pairs of samples at thresholds 24, 33, 40 and 48,
 each held once after a sample half a fold above and once after one half a fold below, and a
@@ -120,7 +120,8 @@ and the fine ring differentials at the evaluation lay up to 0.093 LSB (ss_hot) f
 referred to vd (`dynamic_error`, 0.1 LSB), in the conversion bench of the clean-clone sign-off run
 of b90f1b8. The conversion and ramp benches run at reltol 1e-4
 with bypass off, because at the default setting two runs of the same pair samples split
-differently gave the droop as 1.9 and 3.3 mV and the error as 0.27 and 0.18 LSB, and the ramp
+differently gave the droop as 1.9 and 3.3 mV and the error as 0.27 and 0.18 LSB (on the design
+before the comparator input preamplifiers), and the ramp
 read 7 of its 128 samples one code away from the tighter run (every code was seen in both).
 The comparators still reset at the hold edge. The reset in the track phase from a latched go was
 not built, because the dynamic error is within its row without it.
