@@ -48,11 +48,11 @@ sign-off run of the present design has finished yet.
 | no_missing_code | 0 | 0 | every | extracted core |
 | inl, endpoint line | 0.75 LSB | 0.152 LSB | ss_cold | extracted core |
 | mc_yield, samples free of missing codes | 28 of 30 | 30 of 30 (`make mc`) | ss_cold | extracted core |
-| wake | 200 ns | 48 ns (the design before the comparator preamplifiers) | ss_cold | extracted core |
-| pd_current | 5 µA | 0.936 µA | ff_hot | extracted core, routed encoder |
-| bias_startup | started | started (the design before the comparator preamplifiers) | every | schematic |
+| wake | 200 ns | 48 ns (ss_cold and ss_hot), clean-clone sign-off run of b90f1b8 | ss_cold | extracted core |
+| pd_current | 5 µA | 0.936 µA (also in the clean-clone sign-off run of b90f1b8) | ff_hot | extracted core, routed encoder |
+| bias_startup | started | started, clean-clone sign-off run of b90f1b8 | every | schematic |
 | power | 7 mW | 6.681 mW, of which the encoder 0.336 mW (run with the comparator input pair at W=16 L=0.5, whose currents are the present ones) | tt | extracted core, routed encoder |
-| sndr, 1,024 samples at 49.12 MHz | 33 dB | 34.57 dB (36.82 at tt) | ss_hot | model |
+| sndr, 1,024 samples at 49.12 MHz | 33 dB | 34.57 dB (34.77 at ss_cold, 36.82 at tt, 37.47 at ff_hot), clean-clone sign-off run of b90f1b8 | ss_hot | model |
 | model_agreement | 0.25 LSB | 0.25 LSB, every threshold agrees (run before the model took its settling from the loaded core) | tt | model against extracted core |
 | encoder_bench, failures around the model | 0 | 0 | | RTL, Icarus |
 | encoder_reset, unknown outputs | 0 | 0 | | RTL, Icarus |
@@ -71,7 +71,7 @@ The project adds rows of its own from the block budgets and the design review.
 | hold_gain, held over input in alternating order | 0.990 to 1.0019 | 0.9847 (ss_cold) to 1.0076 (ff_hot), met only at tt | every | schematic |
 | track_width | 2.5 ns | 2.805 ns, clean-clone sign-off run of b90f1b8 | ss_cold | extracted core |
 | timeout_track_width, track after a timeout cycle | 2.5 ns | 2.817 ns | ss_cold | schematic |
-| gated_clock_pulse, after pd release while clk is high | 4 ns | 4.94 ns (the design before the comparator preamplifiers) | ss_cold | extracted core |
+| gated_clock_pulse, after pd release while clk is high | 4 ns | 4.94 ns, clean-clone sign-off run of b90f1b8 | ss_cold | extracted core |
 | comparator_decision, 2 mV | 1000 ps | 617 ps at ss_cold, 530 ps at ss_hot | ss_cold, ss_hot | schematic |
 | comparator_noise, an estimate from .noise | 500 µV | 483 µV (497 µV at a 0.95 V input common mode) | ss_hot | schematic |
 | hold_droop, held value from 0.3 ns after the hold edge to the evaluation | 1.9 mV | 1.043 mV (0.398 at tt, 0.896 at ss_hot, 0.119 at ff_hot), clean-clone sign-off run of b90f1b8 | ss_cold | extracted core |
