@@ -440,7 +440,7 @@ project or on a copy of it.
      - At the lowest ring common mode (0.95 V at ss_hot) the comparator noise estimate reads
        496.8 µV against 500 µV; the bench runs at 1.2 V (482.6 µV).
      - medium to low
-     - None yet. The margin is noted in the datasheet's comparator rows.
+     - None yet. The margin is noted in the README's comparator row.
      - comparator at ss_hot with ``--at vcm=0.95``
    * - 39
      - The common-mode kick still reaches the input: 59 mV single-ended through 2 kΩ at
