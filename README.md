@@ -51,7 +51,7 @@ sign-off run of the present design has finished yet.
 | wake | 200 ns | 48 ns (ss_cold and ss_hot), clean-clone sign-off run of b90f1b8 | ss_cold | extracted core |
 | pd_current | 5 µA | 0.936 µA (also in the clean-clone sign-off run of b90f1b8) | ff_hot | extracted core, routed encoder |
 | bias_startup | started | started, clean-clone sign-off run of b90f1b8 | every | schematic |
-| power | 7 mW | 6.681 mW, of which the encoder 0.336 mW (run with the comparator input pair at W=16 L=0.5, whose currents are the present ones) | tt | extracted core, routed encoder |
+| power | 7 mW | 6.670 mW, of which the encoder 0.328 mW, clean-clone sign-off run of b90f1b8 | tt | extracted core, routed encoder |
 | sndr, 1,024 samples at 49.12 MHz | 33 dB | 34.57 dB (34.77 at ss_cold, 36.82 at tt, 37.47 at ff_hot), clean-clone sign-off run of b90f1b8 | ss_hot | model |
 | model_agreement | 0.25 LSB | 0.25 LSB, every threshold agrees (run before the model took its settling from the loaded core) | tt | model against extracted core |
 | encoder_bench, failures around the model | 0 | 0 | | RTL, Icarus |
@@ -70,9 +70,9 @@ The project adds rows of its own from the block budgets and the design review.
 | ladder_lsb, average threshold step | 12.40 to 12.50 mV | 12.429 mV at tt, 12.440 mV at ss_cold (12.414 to 12.440 mV over the four corners on the design before) | every | extracted core |
 | hold_gain, held over input in alternating order | 0.990 to 1.0019 | 0.9847 (ss_cold) to 1.0076 (ff_hot), met only at tt | every | schematic |
 | track_width | 2.5 ns | 2.805 ns, clean-clone sign-off run of b90f1b8 | ss_cold | extracted core |
-| timeout_track_width, track after a timeout cycle | 2.5 ns | 2.817 ns | ss_cold | schematic |
+| timeout_track_width, track after a timeout cycle | 2.5 ns | 2.817 ns, clean-clone sign-off run of b90f1b8 | ss_cold | schematic |
 | gated_clock_pulse, after pd release while clk is high | 4 ns | 4.94 ns, clean-clone sign-off run of b90f1b8 | ss_cold | extracted core |
-| comparator_decision, 2 mV | 1000 ps | 617 ps at ss_cold, 530 ps at ss_hot | ss_cold, ss_hot | schematic |
+| comparator_decision, 2 mV | 1000 ps | 617 ps at ss_cold, 530 ps at ss_hot, clean-clone sign-off run of b90f1b8 | ss_cold, ss_hot | schematic |
 | comparator_noise, an estimate from .noise | 500 µV | 483 µV (497 µV at a 0.95 V input common mode) | ss_hot | schematic |
 | hold_droop, held value from 0.3 ns after the hold edge to the evaluation | 1.9 mV | 1.043 mV (0.398 at tt, 0.896 at ss_hot, 0.119 at ff_hot), clean-clone sign-off run of b90f1b8 | ss_cold | extracted core |
 | dynamic_error, ring against its DC value, referred to vd | 0.1 LSB | 0.093 LSB (0.022 at tt, 0.078 at ss_cold, 0.019 at ff_hot), clean-clone sign-off run of b90f1b8 | ss_hot | extracted core |
@@ -133,7 +133,7 @@ preamplifier output more than the StrongARM pair in reset did. The core with tho
 settles with a time constant of 1.38 ns at tt against 0.49 ns alone (the model's settling
 bench), beyond the 0.6 ns per stage of the settling budget, and the model's SNDR fell to
 34.57 dB at ss_hot, under the 35 dB stretch row. The 23 dummies draw the same 20 µA as the comparators'
-preamplifiers, to keep the 28 preamplifiers' loads equal, and power rose to 6.68 mW at tt against the 7 mW row.
+preamplifiers, to keep the 28 preamplifiers' loads equal, and power rose to 6.67 mW at tt against the 7 mW row.
 The track-and-hold's lag spread and held gain miss their rows, and its held gain also moves
 with the supply (`doc/corners.rst`). The conversion bench at the limits of the input common
 mode (`make conv_common_mode`) was not run on this design. The sign-off run is far over its
