@@ -53,7 +53,7 @@ sign-off run of the present design has finished yet.
 | bias_startup | started | started, clean-clone sign-off run of b90f1b8 | every | schematic |
 | power | 7 mW | 6.670 mW, of which the encoder 0.328 mW, clean-clone sign-off run of b90f1b8 | tt | extracted core, routed encoder |
 | sndr, 1,024 samples at 49.12 MHz | 33 dB | 34.57 dB (34.77 at ss_cold, 36.82 at tt, 37.47 at ff_hot), clean-clone sign-off run of b90f1b8 | ss_hot | model |
-| model_agreement | 0.25 LSB | 0.25 LSB, every threshold agrees (run before the model took its settling from the loaded core) | tt | model against extracted core |
+| model_agreement | 0.25 LSB | 0.25 LSB, every threshold agrees, clean-clone sign-off run of b90f1b8 | tt | model against extracted core |
 | encoder_bench, failures around the model | 0 | 0 | | RTL, Icarus |
 | encoder_reset, unknown outputs | 0 | 0 | | RTL, Icarus |
 | encoder_setup, encoder_hold | 0 ns | 1.458 ns, 0.209 ns | flow's ss −40 C and ff −40 C, 5 % derate | routed encoder |
@@ -171,8 +171,7 @@ estimate from `.noise`.
 
 The agreement bench runs one waveform at the model's thresholds ± 0.25 LSB through the model and
 the transistors at tt. With the comparator input preamplifiers every one of the 63 thresholds
-agreed (0.25 LSB, `signoff sim` of the agreement bench), where 39 did before. That run predates
-the model's settling from the loaded core, which a slow record such as this one barely sees. 256
+agreed (0.25 LSB, clean-clone sign-off run of b90f1b8), where 39 did before. 256
 tone samples through both (`make dynamic`, recorded in `doc/dynamic.rst`) were run on the design
 before the comparator input preamplifiers only.
 
