@@ -3,14 +3,13 @@ niata-fold conversion of levels and a 49 MHz burst
 .include ../spice/niata_fold.spice
 .include ../spice/encoder_cosim.spice
 .include fixture.spice
-.include front_end.spice
 
 .param vcm=1.2 period=10n tfirst=5n
 .param first_index=0 count=58
 .param shift={first_index*period}
 
 * whole-converter run, see the note on options below
-.options klu bypass=0 itl4=40 reltol=1e-4
+.options klu bypass=0 itl4=40 reltol=1e-4 xtrtol=7
 
 * mid-code levels in alternating order, levels beyond full scale, a sample
 * 0.02 LSB above threshold 40 followed by a full-scale step, the dynamic pairs,
@@ -46,16 +45,8 @@ bvd vd_src 0 v={pwl(time + shift,
 + + (time + shift > 461n ? 0.39*sin(2*pi*49.21875meg*(time + shift - 461n)) : 0)}
 vpd pd 0 0
 
-* the front end alone at a DC held input, for the ring's static values
-* Its ladder takes its own 20 ohm from each reference source, so it sees the
-* macro's reference at DC without loading the macro's pins, and its own supply
-* wire keeps its current off the macro's vdda.
-vfront_p front_p 0 {vcm}
-vfront_n front_n 0 {vcm}
-rfront_refp refp_src front_refp 20
-rfront_refn refn_src front_refn 20
-rfront_supply supa front_vdda 0.2
-xfront front_p front_n front_refp front_refn pd front_vdda vssa front_end
+* The front end alone at a DC held input, for the ring's static values, is a
+* circuit of its own (front_op.sp), loaded after the transient.
 
 .csparam first_sample={first_index}
 
@@ -64,12 +55,16 @@ xfront front_p front_n front_refp front_refn pd front_vdda vssa front_end
 * ring nodes near 1.2 V only within about 1.2 mV: two runs of the same pair
 * samples split differently gave the largest droop as 1.9 and 3.3 mV and the
 * largest dynamic error as 0.27 and 0.18 LSB, against 0.81 mV and 0.22 LSB
-* with reltol ten times tighter and bypass off, which doubles the run time.
+* with reltol ten times tighter and bypass off. The cosimulated encoder's
+* bridges make ngspice cut trtol to 1, which with the tight reltol took 2.6
+* times the CPU of the default; xtrtol=7 gives the timestep control back its
+* usual trtol at the tight reltol. Against trtol 1, at ss_cold and ss_hot
+* every code and the aperture and track figures were the same, and the droop
+* and dynamic error moved by under 0.5 %, at about half the CPU.
 
 .control
 save inp_src inn_src xadc.vhp xadc.vhn xadc.track xadc.latch dout0 dout1 dout2 dout3 dout4 dout5 ovr vdda
 save xadc.r0 xadc.r1 xadc.r2 xadc.r3 xadc.r4 xadc.r5 xadc.r6 xadc.r7 xadc.r8 xadc.r9 xadc.r10 xadc.r11 xadc.r12 xadc.r13 xadc.r14 xadc.r15 xadc.r16 xadc.r17 xadc.r18 xadc.r19 xadc.r20 xadc.r21 xadc.r22 xadc.r23 xadc.r24 xadc.r25 xadc.r26 xadc.r27 xadc.r28 xadc.r29 xadc.r30 xadc.r31
-save xfront.r0 xfront.r1 xfront.r2 xfront.r3 xfront.r4 xfront.r5 xfront.r6 xfront.r7 xfront.r8 xfront.r9 xfront.r10 xfront.r11 xfront.r12 xfront.r13 xfront.r14 xfront.r15 xfront.r16 xfront.r17 xfront.r18 xfront.r19 xfront.r20 xfront.r21 xfront.r22 xfront.r23 xfront.r24 xfront.r25 xfront.r26 xfront.r27 xfront.r28 xfront.r29 xfront.r30 xfront.r31
 tran 100p 646n
 set tranplot = $curplot
 let period = 10n

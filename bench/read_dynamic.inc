@@ -2,7 +2,9 @@
 * and $tranplot, with the tran plot current
 * Each pair sample's held differential 0.3 ns after the hold edge and at the
 * rising comparator clock, its fine signals there, and the front-end copy's
-* fine signals at the same held inputs and 1 mV of vd above them.
+* fine signals at the same held inputs and 1 mV of vd above them. The copy is
+* the circuit of front_op.sp, which the control block loads after the
+* transient; the tran plot stays current for the measurements.
 
 * fine signals, inputs of the fine comparators
 let fine0 = v(xadc.r0) - v(xadc.r16)
@@ -27,27 +29,55 @@ echo "niata-fold dynamic" > dynamic.txt
 * copy against the macro at the macro's own operating point
 * A failed operating point leaves the last plot current, whose vectors are
 * then longer than one point. Gmin stepping at once saves a quarter of each
-* operating point of the whole converter.
+* operating point of the whole converter. The macro's held inputs and fine
+* signals pass to the copy's circuit as variables, which belong to no plot.
 option noopiter
 op
 if length(v(xadc.vhp)) <> 1
   echo "Error: no operating point for the front-end check"
   quit 1
 end
-alter vfront_p dc = v(xadc.vhp)
-alter vfront_n dc = v(xadc.vhn)
+let macro_fine = vector(16)
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let m = $k + 16
+  set other = "$&m"
+  let macro_fine[$k] = v(xadc.r$k) - v(xadc.r$other)
+end
+let macro_vhp = v(xadc.vhp)
+let macro_vhn = v(xadc.vhn)
+set macro_fine = ( $&macro_fine )
+set macro_vhp = "$&macro_vhp"
+set macro_vhn = "$&macro_vhn"
 destroy $curplot
 setplot $tranplot
+
+* the front end alone, from here on the current circuit
+source front_op.sp
+alter vfront_p dc = $macro_vhp
+alter vfront_n dc = $macro_vhn
 op
-if length(v(xadc.vhp)) <> 1
-  echo "Error: no operating point for the front-end check"
+if length(v(xfront.r0)) <> 1
+  echo "Error: no operating point of the front-end copy at the macro's own"
+  quit 1
+end
+* one value at a time, since compose would read a negative value as a
+* subtraction from the one before it
+let macro_fine = vector(16)
+let j = 0
+foreach value $macro_fine
+  set index = "$&j"
+  let macro_fine[$index] = $value
+  let j = j + 1
+end
+if j <> 16
+  echo "Error: the macro's fine signals did not pass to the copy's circuit"
   quit 1
 end
 let static = 0
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let m = $k + 16
   set other = "$&m"
-  let gap = abs(v(xadc.r$k) - v(xadc.r$other) - v(xfront.r$k) + v(xfront.r$other))
+  let gap = abs(macro_fine[$k] - v(xfront.r$k) + v(xfront.r$other))
   if gap > static
     let static = gap
   end

@@ -12,8 +12,9 @@ niata-fold ramp at typical
 * whole-converter run, see the note on options in the conversion bench
 * At the default reltol with bypass, 7 of the 128 samples read one code away
 * from a run at reltol 1e-4 with bypass off, so the ramp runs at the tighter
-* setting.
-.options klu bypass=0 itl4=40 reltol=1e-4
+* setting. With xtrtol=7 it read the same 128 codes as with the trtol of 1
+* that the encoder's bridges otherwise impose, at about half the CPU.
+.options klu bypass=0 itl4=40 reltol=1e-4 xtrtol=7
 
 * ramp from -0.42 V to +0.42 V over 128 samples, after 4 settling clocks
 vvd vd_src 0 pwl(0 {vstart} {tstart} {vstart} {tend} {vend} {tend + 3*period} {vend})

@@ -61,6 +61,27 @@ proc segments::run {deck segments total} {
         }
     }
 
+    # A circuit that the deck's control block loads with `source NAME.sp`
+    # (the front end alone, for DC values) is written beside each segment's
+    # deck with the same models, cells and parameters.
+    set companions {}
+    foreach {match name} [regexp -all -inline -line {^source\s+(\S+\.sp)\s*$} $body] {
+        set path [file join [file dirname [file normalize $deck]] $name]
+        if {![file exists $path]} {
+            error "$deck: the control block sources $name, which is not in [file dirname $path]"
+        }
+        set text [expand $path]
+        foreach line [regexp -all -inline -line {^\.param .*$} $text] {
+            foreach {match2 param} [regexp -all -inline {(\w+)=\S+} $line] {
+                set key SIGNOFF_[string toupper $param]
+                if {[info exists ::env($key)]} {
+                    set text [regsub -line "^(\\.param .*\\m$param)=\\S+" $text "\\1=$::env($key)"]
+                }
+            }
+        }
+        lappend companions $name $text
+    }
+
     set size [expr {($total + $segments - 1) / $segments}]
     set jobs {}
     for {set segment 0} {$segment < $segments} {incr segment} {
@@ -81,6 +102,14 @@ proc segments::run {deck segments total} {
         puts $channel ".include \"$::env(SIGNOFF_NETLIST)\""
         puts $channel $local
         close $channel
+        foreach {name text} $companions {
+            set channel [open [file join $folder $name] w]
+            puts $channel [lindex [split $text \n] 0]
+            puts $channel ".include \"$::env(SIGNOFF_HEADER)\""
+            puts $channel ".include \"$::env(SIGNOFF_NETLIST)\""
+            puts $channel [join [lrange [split $text \n] 1 end] \n]
+            close $channel
+        }
         lappend jobs [list $segment $start $folder [exec sh -c "cd '$folder' && exec ngspice -b run.sp > run.log 2>&1 & echo \$!"]]
     }
 
