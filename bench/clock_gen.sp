@@ -1,4 +1,8 @@
 clock generator with the track-and-hold pair and comparators on its clocks
+
+* KLU gave the same figures as the default solver at tt; this deck runs no
+* .noise, which KLU would break.
+.options klu
 .include ../spice/clock_gen.spice
 .include ../spice/track_hold.spice
 .include ../spice/strongarm.spice

@@ -1,4 +1,8 @@
 niata-fold folding core with the comparator input stages on its ring and inputs, fine-signal bandwidth at the crossing of each fine signal
+
+* KLU gave the same figures as the default solver at tt; this deck runs no
+* .noise, which KLU would break.
+.options klu
 .include ../spice/folder.spice
 .include ../spice/interpolator.spice
 .include ../spice/core.spice

@@ -1,4 +1,8 @@
 bias start-up from zero and after power-down
+
+* KLU gave the same figures as the default solver at tt; this deck runs no
+* .noise, which KLU would break.
+.options klu
 .include ../spice/bias.spice
 
 * supply ramp from zero for both copies

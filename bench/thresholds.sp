@@ -1,5 +1,10 @@
 niata-fold thresholds from a slow ramp through the front end, with comparator offsets
 
+* KLU gave the same offsets and crossings as the default solver at tt in 103 s
+* of analysis against 162 s, most of it the slow ramp; this deck runs no
+* .noise, which KLU would break.
+.options klu
+
 .include ../spice/bias.spice
 .include ../spice/ladder.spice
 .include ../spice/preamp.spice

@@ -1,4 +1,8 @@
 track-and-hold pair with its preamplifier load
+
+* KLU gave the same figures as the default solver at tt; this deck runs no
+* .noise, which KLU would break.
+.options klu
 .include ../spice/track_hold.spice
 .include ../spice/clock_gen.spice
 .include ../spice/bias.spice
