@@ -8,7 +8,10 @@ niata-fold on a recorded waveform
 .param first_index=0 count=128
 
 * whole-converter run, see the note on options in the conversion bench
-.options klu bypass=1 itl4=40
+* At the default reltol a change of 1 nV in two of the record's levels moved
+* another sample, 0.25 LSB above threshold 6, by one code, so the record runs
+* at the ramp's setting.
+.options klu bypass=0 itl4=40 reltol=1e-4 xtrtol=7
 
 * vd from the waveform file that the model reads too, about vcm
 * The stimulus sets leading, the waveform's samples ahead of the first one read
