@@ -7,106 +7,124 @@ kit's models as the sign-off command loads them.
 Sign-off run
 ------------
 
-The clean-clone ``.ci/run`` of the design before the comparator input preamplifiers took
-66.7 minutes of wall time and 370 minutes of CPU on this project's machine (8 cores, 24 GB),
-counted by a cpuacct control group around the whole run, so every process it started is in it,
-the parallel segments too. The run before it, of the same benches with the machine to itself,
-took 58 minutes and about 350 CPU-minutes, counted from the machine's own CPU totals. That is
-over the 200 CPU-minutes within which a machine with 2 cores would still finish inside CI's
-120 minutes.
+The clean-clone ``.ci/run`` of bdb5228 took 69 minutes of wall time and 457 minutes of CPU on
+this project's machine (8 cores, 24 GB), counted by a cpuacct control group around the whole
+run, so every process that it started is in it, the parallel segments too. That is still far
+over the 200 CPU-minutes within which a machine with 2 cores would finish inside CI's 120
+minutes, and ``signoff/pending`` lists it (``ci_cpu_time``). That run failed one row,
+model_agreement (``doc/failures.rst``, "Agreement record at the default solver setting"); the
+agreement record now runs at the ramp's setting, which adds about a fifth to its 154
+whole-converter clocks.
 
-The present design is further over. The comparator input stages add about 400 transistors to
-the whole-converter decks, and a whole-converter clock at tt rose from about 13.5 s to about
-18 s of CPU at the default solver setting. The ramp and the conversion bench now run at reltol
-1e-4 with bypass off, because their figures moved with the solver at the default setting
-(``doc/failures.rst``), and that takes about 2.6 times the CPU: the ramp took about 35 minutes
-of CPU a segment at tt, and the conversion bench 71.3 minutes at tt for its two segments. The
-table below sums to about 630 CPU-minutes, and its rows other than typ and conv are the earlier
-design's, so the present run needs more. The clean-clone ``.ci/run`` of b90f1b8, under a
-cpuacct control group, had used 586 CPU-minutes after 79 minutes of wall time, with the ramp
-and the conversion bench done at every corner and the agreement bench, the SNDR benches and the
-faults still to run, when this was written; its total is not recorded. Its whole-converter runs
-held 1.2 to 1.8 GB each, and fifteen of them at once filled the machine's 23 GB, so 16 GB of
-swap was added to the machine during that run, of which about 1 GB was used.
+Earlier runs, counted the same way: the design before the comparator input preamplifiers took
+66.7 minutes and 370 CPU-minutes; the run of b90f1b8, the first with them and with the ramp and
+the conversion bench at reltol 1e-4 and trtol 1, had used 742 CPU-minutes when it was stopped
+in its planted faults, after 94 minutes in its benches. The comparator input stages brought the
+whole-converter decks to 1,560 transistors, and a whole-converter clock at tt takes about 21 s
+of CPU at the default solver setting.
+
+Three levers were taken between b90f1b8 and bdb5228, each checked against the figures that it
+must not move:
+
+``xtrtol=7`` in the ramp and conversion benches
+   The cosimulated encoder's bridges are XSPICE devices, and ngspice then cuts trtol to 1 for
+   the whole deck. At reltol 1e-4, which those two benches need (``doc/failures.rst``, "Dynamic
+   figures inside the solver's tolerance"), trtol 1 took about 2.6 times the CPU of the default
+   setting. ``.options xtrtol=7`` gives the timestep control its usual trtol back (table
+   below). At the default reltol an earlier timed run with xtrtol 7 had read three of eight
+   mid-code levels one code apart and moved the held differential near the hold edge by up to
+   28 mV, so xtrtol goes only with the tight reltol. Against the clean-clone run of b90f1b8 at
+   trtol 1, ``signoff sim`` of each bench on
+   this machine read the same 128 ramp codes at tt; the conversion bench, with xtrtol 7 alone,
+   the same 58 codes at ss_cold and ss_hot, the held value's move 1.041 against 1.043 mV and
+   0.900 against 0.896 mV, and the dynamic error 0.0779 against 0.0780 LSB and 0.0929 against
+   0.0930 LSB. With the front-end copy moved as well (below) it read the same 58 codes at tt
+   and one tone sample one code apart at ff_hot (3 against 2, neither an error), the move 0.399
+   against 0.398 mV and 0.120 against 0.119 mV, and the dynamic error 0.0213 against 0.0219 LSB
+   and 0.0205 against 0.0188 LSB, 9 % at ff_hot, where it is smallest. Aperture and track
+   width moved by at most 0.1 ps and 4 ps.
+
+The front-end copy in a circuit of its own
+   The conversion bench's DC copy of the front end (469 transistors) sat in the transient deck
+   and was evaluated at every timepoint. It is now a second circuit, ``bench/front_op.sp``,
+   that the control block loads after the transient, with the same models, cells and corner.
+   Its ring differentials agree with the macro's at the macro's own operating point within
+   0.005 mV at tt, 0.011 mV at ss_hot and 0.046 mV at ff_hot, as before.
+
+KLU in five block benches
+   The threshold, track-and-hold, clock generator, ring settling and start-up benches now use
+   KLU, which gave the same figures at tt as the default solver, to the printed digit. The
+   threshold bench runs 51 times in a sign-off (four corners at three common modes, 30
+   mismatch samples, the model's parameters at five corners and a planted fault at four); in
+   the model's runs at tt it took 98.5 s of CPU against 164 s, most of it its 9 µs ramp of
+   1,614 timepoints. The track-and-hold bench took 122 s against 136 s.
+
 No whole-converter clock that buys no coverage was found to cut: the ramp, the conversion
-levels and pairs, the agreement record and the wake run each judge a row.
+levels and pairs, the agreement record and the wake run each judge a row, and the agreement
+record (128 samples at the model's thresholds ± 0.25 LSB, within full scale) cannot stand for
+the ramp, which the specification sets as a 128-sample ramp slightly beyond full scale.
 
-The table splits the run by bench. The CPU of each bench is estimated from single runs of it on
-an otherwise idle machine, times its runs in the sign-off. Under the full load of the sign-off,
-with up to fifteen runs on eight cores, each run takes longer and the total rises to the figure
-above.
+The table splits the run of bdb5228 by bench, as the sum of the wall times of its ngspice runs
+(from the times of each run's deck and log) with up to fifteen runs on the eight cores; the
+whole run's CPU was 0.65 of that sum, so each row's CPU is about two thirds of its figure.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
      - runs
-     - CPU minutes, estimated
-     - basis
-   * - typ (tt, four segments of 32 samples)
-     - 4
-     - 140
-     - 154 whole-converter clocks at reltol 1e-4 with bypass off, about 35 minutes a segment
-   * - agree (tt, block benches and four segments of 32 samples)
-     - 4 + 5
-     - 38
-     - 154 clocks, and the block benches of the model's parameters, 2.7 minutes
-   * - conv (four corners, two segments of 29 samples)
+     - wall time summed over runs, minutes
+     - what runs
+   * - conv
      - 8
-     - 285
-     - 285 clocks and 144 operating points of the whole converter with the front-end copy,
-       at reltol 1e-4 with bypass off for the dynamic figures; 71.3 minutes at tt (37 minutes
-       of wall time), on a machine shared with other runs, against 27.4 at the default reltol
-   * - wake (four corners)
+     - 242
+     - four corners, two segments of 29 samples, reltol 1e-4, xtrtol 7; 285 whole-converter
+       clocks and the front end's operating points
+   * - typ
      - 4
-     - 30
-     - about 32 active clocks each
-   * - pd (ff_hot) and power (tt), routed encoder on vddd
-     - 2
-     - 15.5
-     - 393 s and 540 s, against 251 s and 374 s with the cosimulated encoder
-   * - thresholds (four corners, each at 1.15 V and 1.25 V, 30 mismatch samples at ss_cold)
+     - 128
+     - tt, four segments of 32 samples at the same setting; 154 clocks
+   * - thresholds
      - 42
-     - 50
-     - 60 to 80 s a run
-   * - track_hold (four corners)
+     - 124
+     - four corners at 1.2, 1.15 and 1.25 V of common mode, 30 mismatch samples at ss_cold
+   * - agree
+     - 4 + 5
+     - 63
+     - tt, the model's block benches and four segments of 32 samples at the default setting;
+       154 clocks
+   * - wake
      - 4
-     - 22
-     - about 300 s a run at tt, two thirds of it the tracking-lag sweep
-   * - sndr (four corners: block benches and the model)
-     - 4 × 6
-     - 13
-     - 160 to 200 s a corner
-   * - flow (make encoder_cells, and the sign-off's own run)
+     - 47
+     - four corners, about 31 active clocks each
+   * - track_hold
+     - 4
+     - 34
+     - four corners, with the tracking-lag sweep
+   * - sndr
+     - 4 × 5
+     - 32
+     - the model's block benches at four corners, and the model
+   * - power (tt) and pd (ff_hot)
      - 2
-     - 12
-     - about 6 minutes each on two cores
-   * - startup, comparator, logic, encoder_cosim, the drawn core
-     - 14
-     - 4
+     - 24
+     - the routed encoder on vddd
+   * - clock_gen, startup, comparator, encoder_cosim
+     - 11
+     - 13
      -
-   * - faults: ladder_unit_length (sndr, four corners), reversed_table (thresholds, four
-       corners), dead_startup, the encoder and model faults
-     - 20
-     - 20
-     -
-
-Whole-converter clocks (typ, agree, conv, wake) are about half of the run. One lever was tried
-and set aside: in a deck with XSPICE code models, such as the cosimulated encoder's bridges,
-ngspice sets trtol to 1, and ``.options xtrtol=7`` let the timestep control run as in the
-block benches. Eight conversion samples at tt then took 71.7 s of analysis against 132.1 s, on
-3,023 timepoints against 6,413, but three of the eight mid-code levels read one code apart
-from the default run, and the held differential near the hold edge moved by up to 28 mV. The
-converter's codes near its thresholds depend on the solver at that setting, so the whole-converter
-decks keep the default. Cutting whole-converter clocks that buy no coverage is the way back
-under 200 CPU-minutes, and it is not done yet.
+   * - faults
+     - 8
+     - 9 minutes of wall time in all
+     - ladder_unit_length (sndr at four corners), reversed_table (thresholds at four corners),
+       dead_startup, the encoder and model faults
 
 Whole-converter transient
 -------------------------
 
-A whole-converter transient carries about 1,300 transistors, whose model evaluation takes
-7 to 8 ms an iteration, and the comparators' regeneration forces steps of a few picoseconds
-every clock.
+A whole-converter transient of the first cut carried about 1,300 transistors, whose model
+evaluation took 7 to 8 ms an iteration; the present one carries 1,560 and takes about 15 ms an
+iteration. The comparators' regeneration forces steps of a few picoseconds every clock.
 
 .. list-table::
    :header-rows: 1
@@ -127,6 +145,22 @@ every clock.
      - abstol 100 pA, devices bypassed, 40 iterations before a step is cut
      - 35 ns
      - 33.9 s of analysis
+   * - start of the ramp deck, present design, tt, one thread
+     - KLU, 40 iterations, reltol 1e-3 (the default), trtol 1 as the bridges set it
+     - 116 ns
+     - 246 s of analysis, 16,727 iterations, 3,683 timepoints accepted
+   * - the same
+     - reltol 1e-4, bypass off, xtrtol 7 (the ramp and conversion benches)
+     - 116 ns
+     - 298 s, 19,494 iterations, 4,132 timepoints
+   * - the same
+     - reltol 3e-4, bypass off, trtol 1
+     - 116 ns
+     - 371 s, 23,926 iterations, 5,344 timepoints
+   * - the same
+     - reltol 1e-4, bypass off, xtrtol 3
+     - 116 ns
+     - 372 s, 24,539 iterations, 5,348 timepoints
 
 With the default abstol, a 12 ns stretch needed 15 iterations a timepoint and 40 s. With
 abstol at 100 pA it needed 3.7 and 9.3 s, so abstol is set for every bench in the sign-off

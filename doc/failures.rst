@@ -456,7 +456,22 @@ Dynamic figures inside the solver's tolerance
    preamplifiers). At reltol 1e-4 with bypass off two splits agreed within 1 % and 3 %
    (0.80 mV, 0.22 LSB). The 128-sample ramp of the present design at the tighter setting read
    7 samples one code away from the default run, with every code seen in both. Both benches
-   now run at reltol 1e-4 with bypass off, which takes about 2.6 times the CPU.
+   now run at reltol 1e-4 with bypass off, which took about 2.6 times the CPU, because the
+   cosimulated encoder's bridges make ngspice cut trtol to 1. With ``xtrtol=7`` as well the
+   ramp read the same 128 codes, and the droop and dynamic error moved by under 0.5 % at
+   ss_cold and ss_hot, at about half the CPU (``doc/cpu_time.rst``).
+
+Agreement record at the default solver setting
+   The clean-clone sign-off run of bdb5228 failed model_agreement at tt: 0.75 LSB, where the run
+   of b90f1b8 had read 0.25 with every threshold in agreement. The sample 0.25 LSB above the
+   model's threshold 6 read code 5 through the transistors, where it had read 6. The model's
+   thresholds were the same; the record's stimulus differed by 1 nV in two levels near
+   threshold 5, from the last digit of the threshold bench's output (KLU, ``doc/cpu_time.rst``).
+   The agreement record ran at the default reltol with bypass, where the ramp had already shown
+   codes that move with the solver, and that 1 nV changed the timestep history enough to move a
+   later sample by one code. The record now runs at the ramp's setting (reltol 1e-4, bypass
+   off, xtrtol 7): ``signoff sim`` of the agreement bench at tt read 0.25 LSB, every threshold
+   in agreement.
 
 Empty seed at a corner without mismatch
    The sign-off command sets ``SIGNOFF_SEED`` to an empty string where a run has no mismatch
