@@ -7,14 +7,16 @@ kit's models as the sign-off command loads them.
 Sign-off run
 ------------
 
-The clean-clone ``.ci/run`` of bdb5228 took 69 minutes of wall time and 457 minutes of CPU on
+The clean-clone ``.ci/run`` of d7d1d89 took 69 minutes of wall time and 454 minutes of CPU on
 this project's machine (8 cores, 24 GB), counted by a cpuacct control group around the whole
-run, so every process that it started is in it, the parallel segments too. That is still far
-over the 200 CPU-minutes within which a machine with 2 cores would finish inside CI's 120
-minutes, and ``signoff/pending`` lists it (``ci_cpu_time``). That run failed one row,
-model_agreement (``doc/failures.rst``, "Agreement record at the default solver setting"); the
-agreement record now runs at the ramp's setting, which adds about a fifth to its 154
-whole-converter clocks.
+run, so every process that it started is in it, the parallel segments too, and ended with
+SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the converter, every failure listed. That
+is still far over the 200 CPU-minutes within which a machine with 2 cores would finish inside
+CI's 120 minutes, and ``signoff/pending`` lists it (``ci_cpu_time``). The run before it, of
+bdb5228, took 69 minutes and 457 CPU-minutes and failed one row, model_agreement
+(``doc/failures.rst``, "Agreement record at the default solver setting"); the agreement record
+now runs at the ramp's setting, and the run of d7d1d89 with it used about the same CPU (454
+against 457 minutes).
 
 Earlier runs, counted the same way: the design before the comparator input preamplifiers took
 66.7 minutes and 370 CPU-minutes; the run of b90f1b8, the first with them and with the ramp and
@@ -91,8 +93,8 @@ whole run's CPU was 0.65 of that sum, so each row's CPU is about two thirds of i
    * - agree
      - 4 + 5
      - 63
-     - tt, the model's block benches and four segments of 32 samples at the default setting;
-       154 clocks
+     - tt, the model's block benches and four segments of 32 samples, at the default setting in
+       that run and at the ramp's setting since; 154 clocks
    * - wake
      - 4
      - 47

@@ -36,24 +36,23 @@ corner named (one bench at one corner, on this project's machine), except where 
 the clean-clone sign-off run (`make test`, which runs `signoff run signoff/core.toml` and
 `signoff run signoff/niata-fold.toml`); the worst value over the corners run is given. Rows not
 met yet are listed in `signoff/pending`, which CI prints. `doc/datasheet.rst` is generated from
-a sign-off run by `make datasheet` and names the commit it was made from. The one committed now
-was made from 06dc5f3, the design before the comparator input preamplifiers, because no
-sign-off run of the present design has finished yet.
+a sign-off run by `make datasheet` and names the commit it was made from: the clean-clone
+sign-off run of d7d1d89.
 
 | row | limit | result | corner | source |
 |---|---|---|---|---|
-| typ_ramp, codes never seen in the 128-sample ramp | 0 | 0, clean-clone sign-off run of b90f1b8 (reltol 1e-4, bypass off) | tt | extracted core |
-| conversion, samples more than one code off | 0 | 0 of 58 at every corner, clean-clone sign-off run of b90f1b8 | every | extracted core |
+| typ_ramp, codes never seen in the 128-sample ramp | 0 | 0, clean-clone sign-off run of d7d1d89 (reltol 1e-4, bypass off, xtrtol 7) | tt | extracted core |
+| conversion, samples more than one code off | 0 | 0 of 58 at every corner, clean-clone sign-off run of d7d1d89 | every | extracted core |
 | dnl | 0.6 LSB | 0.086 LSB | ss_cold | extracted core |
 | no_missing_code | 0 | 0 | every | extracted core |
 | inl, endpoint line | 0.75 LSB | 0.152 LSB | ss_cold | extracted core |
 | mc_yield, samples free of missing codes | 28 of 30 | 30 of 30 (`make mc`) | ss_cold | extracted core |
-| wake | 200 ns | 48 ns (ss_cold and ss_hot), clean-clone sign-off run of b90f1b8 | ss_cold | extracted core |
-| pd_current | 5 µA | 0.936 µA (also in the clean-clone sign-off run of b90f1b8) | ff_hot | extracted core, routed encoder |
-| bias_startup | started | started, clean-clone sign-off run of b90f1b8 | every | schematic |
-| power | 7 mW | 6.670 mW, of which the encoder 0.328 mW, clean-clone sign-off run of b90f1b8 | tt | extracted core, routed encoder |
-| sndr, 1,024 samples at 49.12 MHz | 33 dB | 34.57 dB (34.77 at ss_cold, 36.82 at tt, 37.47 at ff_hot), clean-clone sign-off run of b90f1b8 | ss_hot | model |
-| model_agreement | 0.25 LSB | 0.25 LSB, every threshold agrees, clean-clone sign-off run of b90f1b8 | tt | model against extracted core |
+| wake | 200 ns | 48 ns (ss_cold and ss_hot), clean-clone sign-off run of d7d1d89 | ss_cold | extracted core |
+| pd_current | 5 µA | 0.936 µA (also in the clean-clone sign-off run of d7d1d89) | ff_hot | extracted core, routed encoder |
+| bias_startup | started | started, clean-clone sign-off run of d7d1d89 | every | schematic |
+| power | 7 mW | 6.670 mW, of which the encoder 0.328 mW, clean-clone sign-off run of d7d1d89 | tt | extracted core, routed encoder |
+| sndr, 1,024 samples at 49.12 MHz | 33 dB | 34.57 dB (34.77 at ss_cold, 36.82 at tt, 37.47 at ff_hot), clean-clone sign-off run of d7d1d89 | ss_hot | model |
+| model_agreement | 0.25 LSB | 0.25 LSB, every threshold agrees, clean-clone sign-off run of d7d1d89 | tt | model against extracted core |
 | encoder_bench, failures around the model | 0 | 0 | | RTL, Icarus |
 | encoder_reset, unknown outputs | 0 | 0 | | RTL, Icarus |
 | encoder_setup, encoder_hold | 0 ns | 1.458 ns, 0.209 ns | flow's ss −40 C and ff −40 C, 5 % derate | routed encoder |
@@ -67,17 +66,17 @@ The project adds rows of its own from the block budgets and the design review.
 |---|---|---|---|---|
 | hold_bandwidth | 1 GHz | 1.005 GHz | ss_cold | schematic |
 | hold_lag_spread | 25 ps | 26.14 ps, missed | ss_cold | schematic |
-| ladder_lsb, average threshold step | 12.40 to 12.50 mV | 12.429 mV at tt, 12.440 mV at ss_cold (12.414 to 12.440 mV over the four corners on the design before) | every | extracted core |
+| ladder_lsb, average threshold step | 12.40 to 12.50 mV | 12.414 mV (ff_hot) to 12.440 mV (ss_cold), clean-clone sign-off run of d7d1d89 | every | extracted core |
 | hold_gain, held over input in alternating order | 0.990 to 1.0019 | 0.9847 (ss_cold) to 1.0076 (ff_hot), met only at tt | every | schematic |
-| track_width | 2.5 ns | 2.805 ns, clean-clone sign-off run of b90f1b8 | ss_cold | extracted core |
-| timeout_track_width, track after a timeout cycle | 2.5 ns | 2.817 ns, clean-clone sign-off run of b90f1b8 | ss_cold | schematic |
-| gated_clock_pulse, after pd release while clk is high | 4 ns | 4.94 ns, clean-clone sign-off run of b90f1b8 | ss_cold | extracted core |
-| comparator_decision, 2 mV | 1000 ps | 617 ps at ss_cold, 530 ps at ss_hot, clean-clone sign-off run of b90f1b8 | ss_cold, ss_hot | schematic |
+| track_width | 2.5 ns | 2.805 ns, clean-clone sign-off run of d7d1d89 | ss_cold | extracted core |
+| timeout_track_width, track after a timeout cycle | 2.5 ns | 2.817 ns, clean-clone sign-off run of d7d1d89 | ss_cold | schematic |
+| gated_clock_pulse, after pd release while clk is high | 4 ns | 4.94 ns, clean-clone sign-off run of d7d1d89 | ss_cold | extracted core |
+| comparator_decision, 2 mV | 1000 ps | 617 ps at ss_cold, 530 ps at ss_hot, clean-clone sign-off run of d7d1d89 | ss_cold, ss_hot | schematic |
 | comparator_noise, an estimate from .noise | 500 µV | 483 µV (497 µV at a 0.95 V input common mode) | ss_hot | schematic |
-| hold_droop, held value from 0.3 ns after the hold edge to the evaluation | 1.9 mV | 1.043 mV (0.398 at tt, 0.896 at ss_hot, 0.119 at ff_hot), clean-clone sign-off run of b90f1b8 | ss_cold | extracted core |
-| dynamic_error, ring against its DC value, referred to vd | 0.1 LSB | 0.093 LSB (0.022 at tt, 0.078 at ss_cold, 0.019 at ff_hot), clean-clone sign-off run of b90f1b8 | ss_hot | extracted core |
-| dnl_common_mode, at 1.15 V and 1.25 V | 0.6 LSB | 0.064 LSB at tt; 0.065 LSB at ss_cold on the design before the comparator preamplifiers | tt, ss_cold | extracted core |
-| missing_codes_common_mode | 0 | 0 (tt on the present design, the other corners on the one before) | every | extracted core |
+| hold_droop, held value from 0.3 ns after the hold edge to the evaluation | 1.9 mV | 1.041 mV (0.399 at tt, 0.900 at ss_hot, 0.120 at ff_hot), clean-clone sign-off run of d7d1d89 | ss_cold | extracted core |
+| dynamic_error, ring against its DC value, referred to vd | 0.1 LSB | 0.093 LSB (0.021 at tt, 0.078 at ss_cold, 0.021 at ff_hot), clean-clone sign-off run of d7d1d89 | ss_hot | extracted core |
+| dnl_common_mode, at 1.15 V and 1.25 V | 0.6 LSB | 0.066 LSB (ss_cold, 1.15 V), clean-clone sign-off run of d7d1d89 | every | extracted core |
+| missing_codes_common_mode | 0 | 0, clean-clone sign-off run of d7d1d89 | every | extracted core |
 | encoder_cosim, code errors through the bridges | 0 | 0 | tt | RTL in d_cosim |
 | core: fine_gain, least fine-signal slope | 1.5 | 1.706 | ff_hot | extracted |
 | core: fine_tau, slowest fine signal | 0.6 ns | 0.567 ns | ss_hot | extracted |
@@ -92,8 +91,8 @@ made by `make layout_png`.
 The conversion bench judges each sample against the input at its effective sampling instant:
 the end of the track phase less the aperture delay, which the same run fits from the hold nodes
 against the input over the last 1.2 ns of every track phase. The aperture delay through the
-bench's 50 Ω sources is 107.1 ps at tt, 117.0 ps at ss_cold, 124.4 ps at ss_hot and 97.0 ps at
-ff_hot (clean-clone sign-off run of b90f1b8).
+bench's 50 Ω sources is 107.1 ps at tt, 117.1 ps at ss_cold, 124.4 ps at ss_hot and 97.0 ps at
+ff_hot (clean-clone sign-off run of d7d1d89).
 
 The full-scale gain has two parts of opposite sign. The ladder's average step is 0.5 to 0.7 %
 short of 12.5 mV, because of the two 20 Ω reference pins and the 23 to 27 Ω power-down switch,
@@ -114,15 +113,17 @@ single-ended kick from 369 mV to 42 to 59 mV (`signoff sim` of the comparator be
 overlaps cancel its drain overlap, so the held value no longer follows the preamplifier
 outputs' settling. The conversion bench adds pairs of samples at thresholds 24, 33, 40 and 48,
 each held once after a sample half a fold above and once after one half a fold below, and a
-copy of the front end at DC in the same deck. Over those samples the held differential moved
-by at most 1.043 mV (ss_cold) from 0.3 ns after the hold edge to the evaluation (`hold_droop`, 1.9 mV),
+copy of the front end at DC, loaded in the same run after the transient. Over those samples the held differential moved
+by at most 1.041 mV (ss_cold) from 0.3 ns after the hold edge to the evaluation (`hold_droop`, 1.9 mV),
 and the fine ring differentials at the evaluation lay up to 0.093 LSB (ss_hot) from their DC values,
 referred to vd (`dynamic_error`, 0.1 LSB), in the conversion bench of the clean-clone sign-off run
-of b90f1b8. The conversion and ramp benches run at reltol 1e-4
-with bypass off, because at the default setting two runs of the same pair samples split
+of d7d1d89. The conversion, ramp and agreement benches run at reltol 1e-4
+with bypass off and xtrtol 7, because at the default setting two runs of the same pair samples split
 differently gave the droop as 1.9 and 3.3 mV and the error as 0.27 and 0.18 LSB (on the design
 before the comparator input preamplifiers), and the ramp
-read 7 of its 128 samples one code away from the tighter run (every code was seen in both).
+read 7 of its 128 samples one code away from the tighter run (every code was seen in both);
+xtrtol 7 undoes the trtol of 1 that the encoder's bridges impose, at about half the CPU, with
+the same ramp codes (`doc/cpu_time.rst`).
 The comparators still reset at the hold edge. The reset in the track phase from a latched go was
 not built, because the dynamic error is within its row without it.
 
@@ -136,9 +137,11 @@ bench), beyond the 0.6 ns per stage of the settling budget, and the model's SNDR
 preamplifiers, to keep the 28 preamplifiers' loads equal, and power rose to 6.67 mW at tt against the 7 mW row.
 The track-and-hold's lag spread and held gain miss their rows, and its held gain also moves
 with the supply (`doc/corners.rst`). The conversion bench at the limits of the input common
-mode (`make conv_common_mode`) was not run on this design. The sign-off run is far over its
-budget of 200 CPU-minutes, mostly because the ramp and the conversion bench run at the tighter
-solver setting (`doc/cpu_time.rst`). Each miss is listed in
+mode (`make conv_common_mode`, 1.15 V and 1.25 V at ss_cold and ss_hot) read no sample more
+than one code off, but its dynamic error reached 0.102 to 0.108 LSB there, over the 0.1 LSB of
+the project's row, which the sign-off judges at 1.2 V. The sign-off run is far over its budget
+of 200 CPU-minutes: 454 CPU-minutes for the clean-clone run of d7d1d89, about a third of it the
+conversion bench (`doc/cpu_time.rst`). Each miss is listed in
 `signoff/pending` and described in `doc/failures.rst` with the attempts made on it.
 
 ### Mismatch
@@ -171,7 +174,9 @@ estimate from `.noise`.
 
 The agreement bench runs one waveform at the model's thresholds ± 0.25 LSB through the model and
 the transistors at tt. With the comparator input preamplifiers every one of the 63 thresholds
-agreed (0.25 LSB, clean-clone sign-off run of b90f1b8), where 39 did before. 256
+agreed (0.25 LSB, clean-clone sign-off run of d7d1d89), where 39 did before. At the default
+solver setting one sample of the record moved by a code with a 1 nV change of the stimulus
+(`doc/failures.rst`). 256
 tone samples through both (`make dynamic`, recorded in `doc/dynamic.rst`) were run on the design
 before the comparator input preamplifiers only.
 
@@ -244,9 +249,9 @@ OpenROAD, Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`, and the SKY130 kit
 command installed on the machine, which runs every bench at the typical, slow and fast corners and
 holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. A
-clean-clone `.ci/run` took 58 minutes on 8 cores and about 350 CPU-minutes, over the
+clean-clone `.ci/run` of d7d1d89 took 69 minutes on 8 cores and 454 CPU-minutes, over the
 200 CPU-minutes that a machine with 2 cores needs to finish within CI's 120 minutes
-(`doc/cpu_time.rst`). Every whole-converter run holds about 1 GB, the power-down and power runs
+(`doc/cpu_time.rst`; listed in `signoff/pending`). Every whole-converter run holds about 1.3 GB, the power-down and power runs
 with the routed encoder 2.4 GB, and up to fifteen runs go at once, so the machine needs an
 estimated 16 GB of free memory.
 
