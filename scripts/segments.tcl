@@ -28,6 +28,20 @@ proc segments::expand {path} {
     return [join $lines \n]
 }
 
+# deck text with each .param that the sign-off sets for this run (--at, as
+# SIGNOFF_NAME) replaced by its value, except the names in skip
+proc segments::overrides {text skip} {
+    foreach line [regexp -all -inline -line {^\.param .*$} $text] {
+        foreach {match name} [regexp -all -inline {(\w+)=\S+} $line] {
+            set key SIGNOFF_[string toupper $name]
+            if {$name ni $skip && [info exists ::env($key)]} {
+                set text [regsub -line "^(\\.param .*\\m$name)=\\S+" $text "\\1=$::env($key)"]
+            }
+        }
+    }
+    return $text
+}
+
 # Runs samples 0 to total - 1 of a whole-converter deck as parallel
 # segments, each after its own settling clocks, and leaves samples.txt (and
 # track.txt and dynamic.txt where the deck writes them) for all of them in
@@ -52,14 +66,7 @@ proc segments::run {deck segments total} {
     }
 
     # parameters set for this run (signoff's --at), other than the segment's own
-    foreach line [regexp -all -inline -line {^\.param .*$} $body] {
-        foreach {match name} [regexp -all -inline {(\w+)=\S+} $line] {
-            set key SIGNOFF_[string toupper $name]
-            if {$name ni {first_index count} && [info exists ::env($key)]} {
-                set body [regsub -line "^(\\.param .*\\m$name)=\\S+" $body "\\1=$::env($key)"]
-            }
-        }
-    }
+    set body [overrides $body {first_index count}]
 
     # A circuit that the deck's control block loads with `source NAME.sp`
     # (the front end alone, for DC values) is written beside each segment's
@@ -70,16 +77,7 @@ proc segments::run {deck segments total} {
         if {![file exists $path]} {
             error "$deck: the control block sources $name, which is not in [file dirname $path]"
         }
-        set text [expand $path]
-        foreach line [regexp -all -inline -line {^\.param .*$} $text] {
-            foreach {match2 param} [regexp -all -inline {(\w+)=\S+} $line] {
-                set key SIGNOFF_[string toupper $param]
-                if {[info exists ::env($key)]} {
-                    set text [regsub -line "^(\\.param .*\\m$param)=\\S+" $text "\\1=$::env($key)"]
-                }
-            }
-        }
-        lappend companions $name $text
+        lappend companions $name [overrides [expand $path] {}]
     }
 
     set size [expr {($total + $segments - 1) / $segments}]
