@@ -252,8 +252,8 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 clean-clone `.ci/run` of d7d1d89 took 69 minutes on 8 cores and 454 CPU-minutes, over the
 200 CPU-minutes that a machine with 2 cores needs to finish within CI's 120 minutes
 (`doc/cpu_time.rst`; listed in `signoff/pending`). Every whole-converter run holds about 1.3 GB, the power-down and power runs
-with the routed encoder 2.4 GB, and up to fifteen runs go at once, so the machine needs an
-estimated 16 GB of free memory.
+with the routed encoder 2.4 GB, and up to fifteen runs go at once, so the machine needs about
+20 GB of free memory (19.7 GB were in use at one reading during the run of d7d1d89).
 
 ## Layout of the repository
 
