@@ -461,6 +461,13 @@ Dynamic figures inside the solver's tolerance
    ramp read the same 128 codes, and the droop and dynamic error moved by under 0.5 % at
    ss_cold and ss_hot, at about half the CPU (``doc/cpu_time.rst``).
 
+Values passed between circuits by compose
+   The first cut of the conversion bench's companion circuit passed the macro's sixteen fine
+   signals to the front-end circuit as a list variable and rebuilt the vector with ngspice's
+   ``compose``, which read a negative value as a subtraction from the value before it and gave
+   a shorter vector; the bench stopped at its length check in a two-sample trial run. The
+   values are now set one at a time.
+
 Agreement record at the default solver setting
    The clean-clone sign-off run of bdb5228 failed model_agreement at tt: 0.75 LSB, where the run
    of b90f1b8 had read 0.25 with every threshold in agreement. The sample 0.25 LSB above the
