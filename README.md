@@ -138,8 +138,9 @@ preamplifiers, to keep the 28 preamplifiers' loads equal, and power rose to 6.67
 The track-and-hold's lag spread and held gain miss their rows, and its held gain also moves
 with the supply (`doc/corners.rst`). The conversion bench at the limits of the input common
 mode (`make conv_common_mode`, 1.15 V and 1.25 V at ss_cold and ss_hot) read no sample more
-than one code off, but its dynamic error reached 0.102 to 0.108 LSB there, over the 0.1 LSB of
-the project's row, which the sign-off judges at 1.2 V. The sign-off run is far over its budget
+than one code off, but its dynamic error reached 0.102 to 0.108 LSB at three of those four
+points (0.077 LSB at ss_cold, 1.15 V), over the 0.1 LSB of the project's row, which the sign-off
+judges at 1.2 V. The sign-off run is far over its budget
 of 200 CPU-minutes: 454 CPU-minutes for the clean-clone run of d7d1d89, about a third of it the
 conversion bench (`doc/cpu_time.rst`). Each miss is listed in
 `signoff/pending` and described in `doc/failures.rst` with the attempts made on it.
